@@ -1,0 +1,126 @@
+* Whole macro on the board with the tester: leveling, one screen, and its verdict.
+* Included by chip.sp and stale.sp, after the kit models and cells.
+
+.include $ROOT/bench/cells.inc
+.include $ROOT/bench/macro.inc
+.include $ROOT/bench/sequencer_cosim.spice
+.include $ROOT/build/refs.inc
+
+* tester settings
+* out_dbm is the output level the tester levels to; a negative tester_dbm sets the tester directly
+.param out_dbm=-13 tester_dbm=1
+.param rf_freq=2.44e9 vref_cm_v=0.5
+.csparam out_dbm_set={out_dbm}
+.csparam tester_dbm_set={tester_dbm}
+
+* macro on the board
+xboard port1 port2 supply rfin rfout vdda vssa board
+xdut rfin rfout vdda vssa vddd 0 pdn test_en vref_lo vref_hi vref_cm clk rst_n start done pass bagwick
+
+* supplies
+vsupply supply 0 {vdd}
+vdigital vddd_source 0 {vddd}
+rdigital vddd_source vddd 0.5
+
+* output port
+rload port2 0 50
+
+* tester RF source, leveled to out_dbm
+* Signal generators hold their level with a loop of their own; here the tester measures the mean
+* square of the output over ten periods and corrects its amplitude, four times before start. A
+* single transient has to do it, since any earlier analysis stops the co-simulated sequencer.
+.param emf_fixed={sqrt(8*50*1e-3*pwr(10, tester_dbm/10))}
+.param emf_guess={sqrt(8*50*1e-3*pwr(10, (out_dbm-14)/10))}
+.param ms_target={1e3*50*1e-3*pwr(10, out_dbm/10)}
+.param window=4.0984e-9 ramp=0.5e-9
+.param w1=6n w2=16n w3=26n w4=36n w5=44n
+.func inside(t0) {time >= t0 && time < t0 + window}
+.func stepped(t0) {min(max((time - t0 - window)/ramp, 0), 1)}
+bms1 0 ms1 i={inside(w1) ? 1e3*v(port2)*v(port2)/window : 0}
+bms2 0 ms2 i={inside(w2) ? 1e3*v(port2)*v(port2)/window : 0}
+bms3 0 ms3 i={inside(w3) ? 1e3*v(port2)*v(port2)/window : 0}
+bms4 0 ms4 i={inside(w4) ? 1e3*v(port2)*v(port2)/window : 0}
+bms5 0 ms5 i={inside(w5) ? 1e3*v(port2)*v(port2)/window : 0}
+cms1 ms1 0 1
+cms2 ms2 0 1
+cms3 ms3 0 1
+cms4 ms4 0 1
+cms5 ms5 0 1
+* leaks that give the integrators a DC path, 1e12 s time constants
+rms1 ms1 0 1e12
+rms2 ms2 0 1e12
+rms3 ms3 0 1e12
+rms4 ms4 0 1e12
+rms5 ms5 0 1e12
+bgain1 gain1 0 v={stepped(w1) > 0 ? sqrt(ms_target/max(v(ms1), 1e-9)) : 1}
+bgain2 gain2 0 v={stepped(w2) > 0 ? sqrt(ms_target/max(v(ms2), 1e-9)) : 1}
+bgain3 gain3 0 v={stepped(w3) > 0 ? sqrt(ms_target/max(v(ms3), 1e-9)) : 1}
+bgain4 gain4 0 v={stepped(w4) > 0 ? sqrt(ms_target/max(v(ms4), 1e-9)) : 1}
+bemf emf 0 v={tester_dbm < 0 ? emf_fixed : emf_guess
++ * (1 + stepped(w1)*(v(gain1) - 1)) * (1 + stepped(w2)*(v(gain2) - 1))
++ * (1 + stepped(w3)*(v(gain3) - 1)) * (1 + stepped(w4)*(v(gain4) - 1))}
+btester tester 0 v={v(emf)*sin(2*pi*rf_freq*time)}
+rtester tester port1 50
+
+* tester DC levels, each through 1 kohm
+vref_lo_source vref_lo_bench 0 {vref_cm_v + vref_lo_mv*1e-3}
+vref_hi_source vref_hi_bench 0 {vref_cm_v + vref_hi_mv*1e-3}
+vref_cm_source vref_cm_bench 0 {vref_cm_v}
+rref_lo vref_lo_bench vref_lo 1k
+rref_hi vref_hi_bench vref_hi 1k
+rref_cm vref_cm_bench vref_cm 1k
+
+* tester logic, 50 ohm and 0.2 ns edges
+* The screen starts once the leveling is done; clk runs at 100 MHz.
+vclk clk_source 0 pulse(0 {vddd} 2n 0.2n 0.2n 4.8n 10n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 15n 0 15.2n {vddd})
+rrst rst_source rst_n 50
+vstart start_source 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0)
+rstart start_source start 50
+vtest test_source 0 {vddd}
+rtest test_source test_en 50
+vpdn pdn_source 0 0
+rpdn pdn_source pdn 50
+cdone done 0 2f
+cpass pass 0 2f
+
+.control
+set num_threads=1
+save v(port2) v(pass) v(done) v(xdut.xanalog.xcore.vdet) v(xdut.xanalog.xcore.vrep)
++ v(xdut.strobe) v(ms5) v(emf)
+tran 20p 460n 0 20p
+
+* output level reached, and the tester level that gave it
+meas tran ms_final find v(ms5) at=50n
+meas tran emf_final find v(emf) at=50n
+let level_db = 10*log10(ms_final/1e3/50/1e-3)
+let tester_db = 10*log10(emf_final^2/8/50/1e-3)
+print level_db tester_db
+
+* detector reading at the first strobe
+meas tran strobe_time when v(xdut.strobe)=0.9 rise=1
+meas tran vdet_v find v(xdut.xanalog.xcore.vdet) at=$&strobe_time
+meas tran vrep_v find v(xdut.xanalog.xcore.vrep) at=$&strobe_time
+let vdiff_mv = (vdet_v - vrep_v)*1e3
+print vdiff_mv vdet_v
+
+* verdict
+meas tran done_time when v(done)=0.9 rise=1
+meas tran pass_v find v(pass) at=459n
+let pass = pass_v gt 0.9
+let expected = (out_dbm_set gt -15) and (out_dbm_set lt -11)
+let wrong = abs(pass - expected)
+let level_error = abs(level_db - out_dbm_set)
+if tester_dbm_set < 0
+  let expected = 1
+  let wrong = abs(pass - expected)
+  print pass wrong
+else
+  if level_error < 0.05
+    print pass wrong
+  else
+    echo "level missed by more than 0.05 dB: no verdict"
+  end
+end
+.endc

@@ -1,0 +1,16 @@
+* bagwick: the macro, with the lumped inductors outside the drawn core and the sequencer
+
+* core with Ls and Ld
+* The sizing sweep sets macro_ls by a later .param.
+.param macro_ls=0.8n macro_ld=3n
+.subckt bagwick_analog rfin rfout vdda vssa pdn test_en vref_lo vref_hi vref_cm ref_sel strobe det_clear cmp
+xcore rfin rfout ls tank pdn test_en vref_lo vref_hi vref_cm ref_sel strobe det_clear cmp vdda vssa bagwick_core
+xls ls vssa inductor l={macro_ls} q=10
+xld tank vdda inductor l={macro_ld} q=10
+.ends bagwick_analog
+
+* whole macro
+.subckt bagwick rfin rfout vdda vssa vddd vssd pdn test_en vref_lo vref_hi vref_cm clk rst_n start done pass
+xanalog rfin rfout vdda vssa pdn test_en vref_lo vref_hi vref_cm ref_sel strobe det_clear cmp bagwick_analog
+xseq clk rst_n start test_en pdn cmp ref_sel strobe det_clear done pass vddd vssd sequencer
+.ends bagwick
