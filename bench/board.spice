@@ -1,7 +1,7 @@
 * Test board: DC blocks, gate inductor, pads, supply and ground leads
 
-* gate inductor, overridden per sample by the sizing sweep
-.param board_lg=7.5n
+* gate inductor, as chosen by the sizing sweep, which overrides it per sample
+.param board_lg=7n
 
 .subckt board port1 port2 supply rfin rfout vdda vssa
 

@@ -32,15 +32,16 @@ rload port2 0 50
 .param emf_fixed={sqrt(8*50*1e-3*pwr(10, tester_dbm/10))}
 .param emf_guess={sqrt(8*50*1e-3*pwr(10, (out_dbm-14)/10))}
 .param ms_target={1e3*50*1e-3*pwr(10, out_dbm/10)}
-.param window=4.0984e-9 ramp=0.5e-9
+.param window=4.0984e-9 ramp=0.5e-9 edge=50p
+* The window's edges and the corrections are ramps rather than steps, which the solver can follow.
+.func inside(t0) {min(max((time - t0)/edge + 0.5, 0), 1)*min(max((t0 + window - time)/edge + 0.5, 0), 1)}
+.func stepped(t0) {min(max((time - t0 - window - edge)/ramp, 0), 1)}
 .param w1=6n w2=16n w3=26n w4=36n w5=44n
-.func inside(t0) {time >= t0 && time < t0 + window}
-.func stepped(t0) {min(max((time - t0 - window)/ramp, 0), 1)}
-bms1 0 ms1 i={inside(w1) ? 1e3*v(port2)*v(port2)/window : 0}
-bms2 0 ms2 i={inside(w2) ? 1e3*v(port2)*v(port2)/window : 0}
-bms3 0 ms3 i={inside(w3) ? 1e3*v(port2)*v(port2)/window : 0}
-bms4 0 ms4 i={inside(w4) ? 1e3*v(port2)*v(port2)/window : 0}
-bms5 0 ms5 i={inside(w5) ? 1e3*v(port2)*v(port2)/window : 0}
+bms1 0 ms1 i={inside(w1)*1e3*v(port2)*v(port2)/window}
+bms2 0 ms2 i={inside(w2)*1e3*v(port2)*v(port2)/window}
+bms3 0 ms3 i={inside(w3)*1e3*v(port2)*v(port2)/window}
+bms4 0 ms4 i={inside(w4)*1e3*v(port2)*v(port2)/window}
+bms5 0 ms5 i={inside(w5)*1e3*v(port2)*v(port2)/window}
 cms1 ms1 0 1
 cms2 ms2 0 1
 cms3 ms3 0 1
@@ -52,10 +53,10 @@ rms2 ms2 0 1e12
 rms3 ms3 0 1e12
 rms4 ms4 0 1e12
 rms5 ms5 0 1e12
-bgain1 gain1 0 v={stepped(w1) > 0 ? sqrt(ms_target/max(v(ms1), 1e-9)) : 1}
-bgain2 gain2 0 v={stepped(w2) > 0 ? sqrt(ms_target/max(v(ms2), 1e-9)) : 1}
-bgain3 gain3 0 v={stepped(w3) > 0 ? sqrt(ms_target/max(v(ms3), 1e-9)) : 1}
-bgain4 gain4 0 v={stepped(w4) > 0 ? sqrt(ms_target/max(v(ms4), 1e-9)) : 1}
+bgain1 gain1 0 v={sqrt(ms_target/max(v(ms1), 1e-6))}
+bgain2 gain2 0 v={sqrt(ms_target/max(v(ms2), 1e-6))}
+bgain3 gain3 0 v={sqrt(ms_target/max(v(ms3), 1e-6))}
+bgain4 gain4 0 v={sqrt(ms_target/max(v(ms4), 1e-6))}
 bemf emf 0 v={tester_dbm < 0 ? emf_fixed : emf_guess
 + * (1 + stepped(w1)*(v(gain1) - 1)) * (1 + stepped(w2)*(v(gain2) - 1))
 + * (1 + stepped(w3)*(v(gain3) - 1)) * (1 + stepped(w4)*(v(gain4) - 1))}
@@ -89,7 +90,7 @@ cpass pass 0 2f
 set num_threads=1
 save v(port2) v(pass) v(done) v(xdut.xanalog.xcore.vdet) v(xdut.xanalog.xcore.vrep)
 + v(xdut.strobe) v(ms5) v(emf)
-tran 20p 460n 0 20p
+tran 25p 420n 0 25p
 
 * output level reached, and the tester level that gave it
 meas tran ms_final find v(ms5) at=50n
@@ -107,7 +108,7 @@ print vdiff_mv vdet_v
 
 * verdict
 meas tran done_time when v(done)=0.9 rise=1
-meas tran pass_v find v(pass) at=459n
+meas tran pass_v find v(pass) at=418n
 let pass = pass_v gt 0.9
 let expected = (out_dbm_set gt -15) and (out_dbm_set lt -11)
 let wrong = abs(pass - expected)

@@ -2,7 +2,8 @@ Bagwick supply power in receive mode, clk running
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8 vddd=1.8
-.param pdn_v=0 test_en_v=0 pdn_fall=1 pdn_after=0
+.param pdn_v=0 test_en_v=0 pdn_fall=1 pdn_after=0 clk_swing={vddd}
+.include $ROOT/build/sequencer_cells.spice
 .include $ROOT/bench/supply.inc
 
 .control

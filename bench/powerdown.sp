@@ -2,7 +2,8 @@ Bagwick supply current in power-down, clk running at 100 MHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.98 vddd=1.98
-.param pdn_v={vddd} test_en_v=0 pdn_fall=1 pdn_after={vddd}
+.param pdn_v={vddd} test_en_v=0 pdn_fall=1 pdn_after={vddd} clk_swing={vddd}
+.include $ROOT/build/sequencer_cells.spice
 .include $ROOT/bench/supply.inc
 
 .control

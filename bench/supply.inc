@@ -1,9 +1,8 @@
-* Whole macro on the board, sequencer as kit cells, clk at 100 MHz: the supply benches' fixture.
-* The including deck sets pdn_v, test_en_v, and the time pdn_fall at which pdn goes to pdn_after.
+* Whole macro on the board with the tester at rest: the supply benches' fixture.
+* The including deck gives the sequencer's netlist and sets pdn_v, test_en_v, the time pdn_fall at which pdn goes to pdn_after, and clk_swing.
 
 .include $ROOT/bench/cells.inc
 .include $ROOT/bench/macro.inc
-.include $ROOT/build/sequencer_cells.spice
 
 xboard port1 port2 supply rfin rfout vdda vssa board
 xdut rfin rfout vdda vssa vddd 0 pdn test_en vref_lo vref_hi vref_cm clk rst_n start done pass bagwick
@@ -23,8 +22,8 @@ rref_lo vref_bench vref_lo 1k
 rref_hi vref_bench vref_hi 1k
 rref_cm vref_bench vref_cm 1k
 
-* tester logic, 50 ohm and 0.2 ns edges, clk running
-vclk clk_source 0 pulse(0 {vddd} 2n 0.2n 0.2n 4.8n 10n)
+* tester logic, 50 ohm and 0.2 ns edges, clk at 100 MHz with a swing of clk_swing
+vclk clk_source 0 pulse(0 {clk_swing} 2n 0.2n 0.2n 4.8n 10n)
 rclk clk_source clk 50
 vrst rst_source 0 {vddd}
 rrst rst_source rst_n 50

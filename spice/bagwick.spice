@@ -1,8 +1,9 @@
 * bagwick: the macro, with the lumped inductors outside the drawn core and the sequencer
 
 * core with Ls and Ld
-* The sizing sweep sets macro_ls by a later .param.
-.param macro_ls=0.8n macro_ld=3n
+* macro_ls as chosen by the sizing sweep, which sets it by a later .param; macro_ld tunes the tank
+* about 5% high with the detector's tap on it.
+.param macro_ls=0.69n macro_ld=3.3n
 .subckt bagwick_analog rfin rfout vdda vssa pdn test_en vref_lo vref_hi vref_cm ref_sel strobe det_clear cmp
 xcore rfin rfout ls tank pdn test_en vref_lo vref_hi vref_cm ref_sel strobe det_clear cmp vdda vssa bagwick_core
 xls ls vssa inductor l={macro_ls} q=10

@@ -1,12 +1,12 @@
 * Cascode LNA: inductively degenerated input device, LC load with a capacitive tap
 
-* sizing variables, overridden per sample by a later .param
-.param lna_w1=200 lna_w2=160 lna_cex=0.15p
+* sizing variables, as chosen by the kriging sweep (make sizing); the sweep overrides them by a later .param
+.param lna_w1=280 lna_w2=180 lna_cex=0.1p
 
 .subckt lna rfin ls tank rfout vbias vcas vdda vssa w1={lna_w1} w2={lna_w2} cex={lna_cex}
 
 * input device
-* 40 fingers at every width (5 um each at the default) keep the gate resistance low. Keep w1 and
+* 40 fingers at every width (7 um each at 280 um) keep the gate resistance low. Keep w1 and
 * w2 at 80 um or more, because fingers under 2 um were not checked against the kit's bins.
 xm1 mid rfin ls vssa sky130_fd_pr__nfet_01v8 l=0.15 w={w1} nf=40
 + ad={20*0.29*w1/40} as={21*0.29*w1/40} pd={40*(w1/40+0.29)} ps={42*(w1/40+0.29)}
