@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each case below was worked by hand from the kit's numbers and
-the plan's budgets, and each serious one is covered by a row of ``signoff run`` or by a build step. A second
-reading of the plan added the cases at the end of the table.
+The cases below were found in the plan before any circuit was drawn, each worked by hand from the kit's numbers and
+the plan's budgets. Each serious one is covered by a row of ``signoff run`` or by a build step. A second reading
+of the plan added the last case of the first table, and the second table holds the cases of the two changes that
+the first cut made to the plan.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +68,41 @@ reading of the plan added the cases at the end of the table.
      - minor
      - At least 22 kohm.
      - ``nf``
+   * - No wait is defined between wake-up and start. After pdn falls the gate of M1 charges the board's DC block
+       through the gate-bias resistor (43 kohm and 10 pF, 0.43 us), while a whole screen at 100 MHz ends within
+       400 ns, so a screen started at once judges an amplifier still below its bias.
+     - serious
+     - The datasheet gives a wait of 10 us from pdn low to start, with test_en already high.
+     - project row ``wake_time`` (bias within 0.5 mV); a chip run that wakes from power-down is still to come
+
+Changes to the plan
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The resistor-fed mirror of the plan moves M1's current by -32 to +58% over the corners, so S21 ran from
+       12.4 dB at ss_hot to 16.4 dB at ff_cold and a good part at ff_cold read above the screen's high edge with
+       the tester at -27 dBm.
+     - serious
+     - A constant-gm replica loop: a tenth-size copy of M1 and M2 is held at a transconductance of about
+       1/Rdegen by an amplifier whose output is vbias, so the gain follows the poly resistor alone (S21 13.4
+       to 14.9 dB).
+     - ``s21`` and ``tester_level`` at every corner
+   * - The loop is a feedback amplifier with a state of zero current.
+     - serious
+     - The 2 pF on vbias is its dominant pole, and a start-up injector pulls vbias up while it is below about
+       0.65 V.
+     - project rows ``bias_loop`` (step response) and ``wake_time`` (start from power-down) at every corner
+   * - A preamplifier whose reference pair sits at vref_cm must stay linear over the full detector swing, and its
+       offset needs 70 um2 devices.
+     - serious
+     - The comparator samples vdet and vrep on two capacitors while strobe is low and moves the plates to vref
+       and vref_cm when it rises, with the preamplifier auto-zeroed, so its gates move by the difference alone
+       and its own offset is stored.
+     - ``window`` at every corner and ``window_mismatch`` at ss_cold and ff_hot

@@ -30,6 +30,32 @@ S21 of 11.9 dB at ss_hot
    With the tank centred on 2.44 GHz the gain at ss_hot fell below 12 dB. The tank is now tuned about 5% high,
    which also leaves room for the capacitance that extraction will add.
 
+Gain spread of the resistor-fed mirror
+   S21 ran from 12.4 dB at ss_hot to 16.4 dB at ff_cold, because the mirror's current moved with supply,
+   threshold and resistor (-32 to +58%). A beta multiplier with a PMOS mirror still gave -25 to +60% of gm:
+   its wide device's drain moved by 0.45 to 1.0 V over corner and supply, and at 0.15 um that dominates. The
+   bias is now a replica loop whose copies of M1 and M2 take vcas as M2 does, so they see M1's drain voltage.
+
+Bias loop stuck at ss_cold
+   From power-down the loop rested at vbias 0.66 V and 0.19 mA. The start-up released while the level-shift
+   followers, whose sinks were gated by vbias, were still off, so the amplifier was dead. The sinks are now
+   resistors, and the start-up senses vbias itself rather than the amplifier's current, which had stuck or
+   oscillated in 8 of 14 cases.
+
+Bias loop stuck under mismatch
+   Followers of 0.15 um2 gave about 20 mV of offset sigma, and one mismatch seed rested at 8.5 mS. The
+   followers are 4/0.5 um, the mirror 4/1 um and the pair 32/0.18 um. 200 start-up transients over the five
+   corners, 40 seeds each, then all reached the operating point.
+
+Gain at ff_cold raised by offset
+   A bleed current into vbias, meant to help the start-up, had to be sunk by the amplifier, and its offset
+   raised gm at ff_cold by 7%. It was removed.
+
+Tank detuned by the detector
+   The tank was centred with 0.25 pF standing in for the detector. The detector's 0.8 pF tap in series with
+   its small source node loads the tank far less, so the resonance moved to 2.66 GHz and S21 at 2.44 GHz fell
+   to 13.2 dB. Ld went from 3.0 to 3.3 nH, which puts the resonance about 5% above 2.44 GHz again.
+
 Sequencer
 ---------
 

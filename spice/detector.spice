@@ -3,24 +3,30 @@
 .subckt detector tank vdet vrep det_clear test_en vdda vssa
 
 * control inverters
+* minimum NMOS, PMOS at L=0.2 because L=0.15 leaks 50 nA/um at ff_hot
 xenp enable_b test_en vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xenn enable_b test_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xclp clear_b det_clear vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xcln clear_b det_clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * rest level and gate bias
-* A copy of the detector device carries the sink current between 160 kohm and 80 kohm, so its
-* source (rest) is the level that the replica settles to, about 0.4 V at tt.
+* A copy of the detector device carries 8 uA between 97 kohm and 50 kohm. Its source (rest)
+* is the level the replica settles to, about 0.4 V at tt, and its gate is the shared bias.
+* enable switch, a few mV of drop at 8 uA
 xrefen ref_top enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrref ref_top bias vssa sky130_fd_pr__res_high_po w=0.35 l=111
+xrref ref_top bias vssa sky130_fd_pr__res_high_po w=0.35 l=97
+* same size and current density as the detector
 xcopy bias bias rest vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
-xrrest rest vssa vssa sky130_fd_pr__res_high_po w=0.35 l=57
+xrrest rest vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
+* 0.8 pF decoupling
 xcbias bias vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* minimum pull-down
 xbiasoff bias enable_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * gate filters
 * Each gate gets its own 5 kohm and 2 pF. The detector source swings with the tank and couples
-* through Cgs; on a shared gate the replica would rectify that ripple and follow the detector.
+* through Cgs, and on a shared gate the replica would rectify that ripple and follow the
+* detector. 2 pF holds the ripple on the detector gate to about 3% of the source swing.
 xrgdet bias gate_det vssa sky130_fd_pr__res_high_po w=0.35 l=4.3
 xcgdet gate_det vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrgrep bias gate_rep vssa sky130_fd_pr__res_high_po w=0.35 l=4.3
@@ -28,21 +34,25 @@ xcgrep gate_rep vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * sink mirror
 xsinken sink_top enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrsink sink_top sink_gate vssa sky130_fd_pr__res_high_po w=0.35 l=160
+* 139 kohm sets 8 uA at tt
+xrsink sink_top sink_gate vssa sky130_fd_pr__res_high_po w=0.35 l=139
 * 40 um2 sinks, about 0.3 mV of detector offset from their current mismatch
 xsinkref sink_gate sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 0.5 pF against the sinks' drain coupling
 xcsink sink_gate vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xsinkoff sink_gate enable_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * detector
-* The tank drives the source through Ctap while the gate stays at its filtered bias. The
-* rectified level then follows the tank peak with Ut rather than n*Ut, which gives about
-* 14 mV per dB at the low edge. 0.8 pF is ten times the source node capacitance (bottom
-* plate c1 on the tank side).
-xctap tank peak sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The tank drives the source through Ctap while the gate stays at its filtered bias, so the
+* gate-source junction is the rectifying diode. The rectified level follows the tank peak with
+* Ut rather than n*Ut, which gives 13 mV per dB at the low edge. 1 pF is ten times the 95 fF
+* at the source, 90% of the tank at the low-cap corner; keep the bottom plate (c1) on the tank.
+xctap tank peak sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* clear switch in the drain, a few mV of drop at the conduction peaks
 xdetdrain det_drain det_clear vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 22 um2 and W/L 88, so that even the conduction peaks stay in weak inversion
+* 22 um2 for matching, W/L 88 so that the conduction peaks stay near weak inversion at 8 uA
 xdet det_drain gate_det peak vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+* sink switch on the drain side, where its charge stays off the sink gate
 xdetsw peak clear_b det_sink vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdetsink det_sink sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Two 1.5 ns sections leave under 1 mV of 2.44 GHz ripple, which matters because the comparator
@@ -53,7 +63,8 @@ xrdet2 det_mid vdet vssa sky130_fd_pr__res_high_po w=0.35 l=7.3
 xcdet2 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * replica
-xctaprep vdda peak_rep sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* every device and capacitor as in the detector, with its tap capacitor on vdda
+xctaprep vdda peak_rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrepdrain rep_drain det_clear vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrep rep_drain gate_rep peak_rep vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
 xrepsw peak_rep clear_b rep_sink vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,6 +77,7 @@ xcrep2 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * clear
 * det_clear opens both drains and both sinks and ties both hold nodes to rest. Switching the
 * replica with the detector makes the release kick on the shared bias common to vdet and vrep.
+* minimum switches, no current flows through them
 xtiedet vdet det_clear rest vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtierep vrep det_clear rest vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends detector

@@ -51,15 +51,14 @@ let wrong_total = 0
 let cases = 0
 let delay_max = 0
 * vrep levels are the detector's rest level at ss_cold, tt and ff_hot
-* inputs above vdda/2 - 0.15 V are outside the switches' range and are skipped
+* detector inputs above vdda/2 - 0.2 V and references above vdda/2 - 0.15 V are outside the
+* switches' range and are skipped
 foreach common 0.40 0.50
 foreach lev 0.33 0.40 0.48
   foreach th 0 0.075 0.157 0.25
-    let top = $lev + $th
-    if $common gt $lev
-      let top = $common + $th
-    end
-    if top gt half - 0.15
+    let top_det = $lev + $th
+    let top_ref = $common + $th
+    if (top_det gt half - 0.2) or (top_ref gt half - 0.15)
       echo "vcm = $common level = $lev vth = $th skipped"
     else
       alterparam vcm=$common

@@ -41,8 +41,9 @@ while seed le 10
   tran 5p 200n 0 5p
   let vdiff = v(vdet) - v(vrep)
   meas tran final avg vdiff from=170n to=200n
-  let readings[seed - 1] = 1e3 * final
-  echo "seed = $&seed vdiff_mv = $&readings[seed - 1]"
+  let vdiff_mv = 1e3 * final
+  let readings[seed - 1] = vdiff_mv
+  echo "seed = $&seed vdiff_mv = $&vdiff_mv"
   let seed = seed + 1
 end
 let vdiff_mean_mv = mean(readings)

@@ -1,13 +1,14 @@
 detector output against tank amplitude, settling after det_clear falls
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param vdd=1.8 amp=0.15 first_amp=0.15 release=60n test=1
+.param vdd=1.8 amp=0.15 first_amp=0.15 release=60n test=1 stale=0
 .include ../../spice/detector.spice
 .include ../../spice/refmux.spice
 .include ../../spice/comparator.spice
 
-* supplies
+* supplies, the comparator load on its own source so that idle_ua is the detector's
 vdda vdda 0 {vdd}
+vdda_cmp vdda_cmp 0 {vdd}
 vssa vssa 0 0
 vtest test_en 0 {test*vdd}
 
@@ -19,8 +20,10 @@ rtank tank_src tank 30
 rwire tank tank_det 2
 cwire tank_det 0 8f
 
-* det_clear held from the start and released at 60 ns, with 0.1 ns edges
-vclear det_clear 0 pwl(0 0 {release-101n} 0 {release-100.9n} {vdd} {release} {vdd} {release+0.1n} 0)
+* det_clear held from the start and released at 60 ns, with 0.1 ns edges; in the stale case
+* it is low until 100 ns before release, so the large first signal charges the hold nodes
+vclear det_clear 0 pwl(0 {vdd*(1-stale)} {max(release-100.1n, 1n)} {vdd*(1-stale)}
++ {max(release-100n, 1.1n)} {vdd} {release} {vdd} {release+0.1n} 0)
 
 xdut tank_det vdet vrep det_clear test_en vdda vssa detector
 
@@ -28,7 +31,7 @@ xdut tank_det vdet vrep det_clear test_en vdda vssa detector
 vstrobe strobe 0 0
 vcm vref_cm 0 0.5
 vref vref 0 0.6
-xcmp vdet vrep vref vref_cm strobe test_en cmp vdda vssa comparator
+xcmp vdet vrep vref vref_cm strobe test_en cmp vdda_cmp vssa comparator
 cwdet vdet 0 5f
 cwrep vrep 0 5f
 
@@ -72,6 +75,7 @@ end
 alterparam amp=0.110
 alterparam first_amp=0.350
 alterparam release=160n
+alterparam stale=1
 reset
 tran 5p 400n 0 5p
 let vdiff = v(vdet) - v(vrep)

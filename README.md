@@ -2,7 +2,7 @@
 
 Bagwick is a 2.44 GHz low-noise amplifier hard macro on SKY130 for the receiver of a wearable health-patch radio.
 It is an inductively degenerated common-source amplifier with a cascode, an LC load and a capacitive tap to
-50 ohm, biased by a resistor-fed current mirror with a power-down pin. A built-in gain screen lets a low-cost
+50 ohm, biased from a resistor-set replica of its input device (a constant-gm loop) with a power-down pin. A built-in gain screen lets a low-cost
 production tester check the gain without an RF analyser: a peak detector and its matched replica sense the load
 tank, a comparator weighs their difference against a bench reference, and a small sequencer turns five strobes
 at each edge of the 12 to 16 dB window into one pass bit.
@@ -18,9 +18,57 @@ at each edge of the 12 to 16 dB window into one pass bit.
                                                                                     clk rst_n start -> done pass
 ```
 
+## Operation
+
+In receive mode pdn and test_en are low. For a screen the tester applies -27 dBm at rfin, sets test_en, waits,
+and pulses start. The wait must be at least 10 us after pdn falls, because the gate of M1 charges the board's DC
+block through the 43 kohm bias resistor and the bias loop starts from zero. The screen then takes 34 clock cycles
+(340 ns at 100 MHz) until done rises, with pass set when the gain lies inside the 12 to 16 dB window.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin, rfout | RF | input after the board's DC block and gate inductor; 50 ohm output from the tap |
+| vdda, vssa | supply | 1.62 to 1.98 V; vssa is the RF ground |
+| vddd, vssd | supply | the sequencer's supply, same range |
+| pdn | in | 1 powers every block down and gates the sequencer's clock |
+| test_en | in | 1 biases the test path and lets the sequencer run |
+| vref_lo, vref_hi, vref_cm | in | bench DC references of the 12 and 16 dB edges, and the level they are measured from (about 0.5 V) |
+| clk, rst_n, start | in | tester clock (10 to 100 MHz), reset (active low) and start of a screen |
+| done, pass | out | screen finished; gain inside the window |
+
+The references are made by `make refs` from the chip bench's own netlist at tt, interpolated to exactly -15.00
+and -11.00 dBm of output, and then held at every corner.
+
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/bagwick.toml` on commit ca6d463, at the five corners of the specification
+(tt; ss and ff at 1.62 and 1.98 V, -20 and 85 C), on schematics with estimated wire loads. No layout exists yet,
+so no figure is from an extracted netlist.
+
+| Row | Specification | Worst | Where |
+|---|---|---|---|
+| S21 at 2.44 GHz | at least 12 dB | 13.43 dB (up to 14.85) | ss_hot |
+| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 1.73 dB | ss_hot |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -13.01 dB | ff_hot |
+| IIP3, cubic fit of a single-tone sweep | at least -12 dBm | -1.77 dBm | ff_hot |
+| mu, 0.1 to 10 GHz | above 1 | 1.0017 | at 0.1 GHz, every corner |
+| active power | at most 12 mW at tt | 7.42 mW | tt |
+| power-down current, clk at 100 MHz | at most 1 uA at ff_hot | 0.033 uA | ff_hot |
+| pass bit at -13 dBm of output | 1 | 1 | every corner |
+| wrong pass bits at -18, -14, -12 and -8 dBm | 0 | 0 | every corner |
+| the same with mismatch, 10 samples | 0 | 0 | ss_cold and ff_hot |
+| pass bit with the tester at -27 dBm | 1 | 1 | every corner |
+| wrong pass bits at -18 dBm with the hold node left at its -8 dBm level | 0 | 0 | every corner |
+| vbias overshoot after a current step | at most 10% | 0% | every corner |
+| bias settled after pdn falls | at most 10 us | 4.75 us | ss_cold |
+| NF, stretch | at most 3 dB at tt | 1.20 dB | tt |
+| IIP3, stretch | at least -8 dBm at tt | -0.14 dBm | tt |
+
+The real-number model, the sequencer's own bench and flow, and the drawn core are not built yet; their rows
+stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The plot below is the receive path at tt from the
+same run's sparam and noise benches (made by `python3 -m bagwick.plots`).
+
+![S-parameters, NF and mu at tt](doc/img/receive_tt.png)
 
 ## Set-up
 
@@ -31,7 +79,7 @@ Two commands do everything:
 | `make` | installs the Python packages, builds the sequencer's views and the tester references, and runs the whole macro at tt |
 | `make test` | runs the Python tests, then `signoff run signoff/bagwick.toml` |
 
-`make sizing` runs the kriging sweep of the amplifier (about five minutes on eight cores) and `make refs`
+`make sizing` runs the kriging sweep of the amplifier (seven minutes on six cores here, see doc/sizing.rst) and `make refs`
 remakes the tester references alone. The machine needs ngspice 45, Icarus Verilog, Yosys and the SKY130 kit
 under `$PDK_ROOT`; `.ci/run` shows the whole installation.
 
