@@ -30,11 +30,13 @@ the first cut made to the plan.
    * - With one reference gate at vssa the loads had to sit below a PMOS threshold, no NMOS latch could fire on
        them, and the preamplifier gain was about 2.
      - serious
-     - New pin vref_cm; both PMOS pairs near 0.5 V of common mode, loads near 0.45 V, PMOS-input StrongARM.
+     - New pin vref_cm. The plan's PMOS pairs near 0.5 V were then replaced by a sampled, auto-zeroed
+       preamplifier (see the changes below), which keeps vref_cm.
      - ``function`` and ``window`` at ss_cold
    * - Pairs with 0.1 V of overdrive steer fully at about 140 mV, and the high-edge decision sees up to 230 mV.
      - serious
-     - Both pairs linear to 250 mV.
+     - Both pairs linear to 250 mV in the plan; the sampled preamplifier sees only the difference of the two
+       differences, so its range no longer binds.
      - ``window`` at -8 and -12 dBm
    * - A running clock in power-down toggles about 15 flip-flops, 2.5 uA at 10 MHz and 25 uA at 100 MHz.
      - serious
@@ -99,8 +101,8 @@ Changes to the plan
      - The 2 pF on vbias is its dominant pole, and a start-up injector pulls vbias up while it is below about
        0.65 V.
      - project rows ``bias_loop`` (step response) and ``wake_time`` (start from power-down) at every corner
-   * - A preamplifier whose reference pair sits at vref_cm must stay linear over the full detector swing, and its
-       offset needs 70 um2 devices.
+   * - The plan's PMOS preamplifier cannot work: the kit's pfet_01v8 has a threshold of about 1.0 V (1.13 V at
+       ss_cold), so pairs at 0.5 V of common mode need their common source at 1.86 V with a 1.62 V supply.
      - serious
      - The comparator samples vdet and vrep on two capacitors while strobe is low and moves the plates to vref
        and vref_cm when it rises, with the preamplifier auto-zeroed, so its gates move by the difference alone

@@ -56,6 +56,57 @@ Tank detuned by the detector
    its small source node loads the tank far less, so the resonance moved to 2.66 GHz and S21 at 2.44 GHz fell
    to 13.2 dB. Ld went from 3.0 to 3.3 nH, which puts the resonance about 5% above 2.44 GHz again.
 
+Test path
+---------
+
+PMOS preamplifier at 0.5 V of common mode
+   The plan's preamplifier put both PMOS pairs at about 0.5 V. The kit's pfet_01v8 has a threshold of about
+   1.0 V at L of 0.5 um and more, 1.13 V at ss_cold, so the pairs' common source would need 1.86 V at a
+   1.62 V supply. The comparator now samples vdet and vrep on two capacitors, auto-zeroes an NMOS
+   preamplifier with poly loads, and moves the plates to vref and vref_cm at the strobe.
+
+Gate-driven detector too flat
+   With the tank on its gate the detector followed the peak with n*Ut and gave 55 mV at a 150 mV peak. The
+   tank now drives the source through Ctap while the gate sits on a filtered bias, so the rectifying junction
+   follows with Ut (76 mV at 150 mV).
+
+Replica following the detector
+   On a shared gate bias the replica rectified the ripple coupled through the detector's Cgs, and vrep rose
+   about 3 mV with amplitude. Each gate has its own 5 kohm and 2 pF filter.
+
+Uneven release of det_clear
+   With only the detector's drain switched, the release kicked the slow shared bias and the two hold nodes
+   settled apart. The replica is switched in the same way, so the kick is common to both.
+
+Detector settling of 115 to 145 ns
+   At 2 uA and with large hold capacitors the detector missed the 120 ns settling budget. It runs at 7 to 8 uA
+   with 0.1 and 0.2 pF holds and 1.5 ns filter sections, and settles in 40 to 104 ns.
+
+Hysteresis from the set-reset latch
+   A NAND set-reset latch on the StrongARM outputs loaded them by its stored state and gave about 2 mV of
+   hysteresis. Inverters now buffer the latch outputs into a NOR set-reset latch (0.4 mV or less).
+
+Charge on the floating gates
+   With the switches in the wrong order, the sampling switches' charge landed on the preamplifier's floating
+   gates. The auto-zero switches open first, then the detector side, and the reference side closes last.
+
+Unequal reference paths
+   vref passed through the mux and vref_cm did not, so the two plates settled at different rates and the
+   preamplifier saw tens of mV of transient at ff_hot. A copy of one closed and one open mux gate sits on
+   vref_cm.
+
+Power-down leakage of the test path
+   PMOS devices of 0.15 um that are off in power-down leaked 52 nA/um at ff_hot, about 1 uA in all. They are
+   0.18 to 0.2 um long.
+
+Latch offset and kickback
+   1 um2 latch inputs gave 2.5 mV of offset sigma, which the auto-zero does not remove; 4 um2 inputs failed at
+   ff_hot from kickback. The inputs are 2 um2.
+
+Slow latch delay at ss_cold
+   A chain of gates as the latch's firing delay stretched threefold at ss_cold and pushed cmp to 2.9 ns after
+   the strobe. The delay is an RC of 10 kohm and 35 fF.
+
 Sequencer
 ---------
 

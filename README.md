@@ -41,7 +41,7 @@ and -11.00 dBm of output, and then held at every corner.
 
 ## Results
 
-Figures from `signoff run signoff/bagwick.toml` on commit ca6d463, at the five corners of the specification
+Figures from `signoff run signoff/bagwick.toml`, run by `.ci/run` in a fresh clone of commit 76a9182, at the five corners of the specification
 (tt; ss and ff at 1.62 and 1.98 V, -20 and 85 C), on schematics with estimated wire loads. No layout exists yet,
 so no figure is from an extracted netlist.
 
@@ -50,10 +50,10 @@ so no figure is from an extracted netlist.
 | S21 at 2.44 GHz | at least 12 dB | 13.43 dB (up to 14.85) | ss_hot |
 | NF, 2.40 to 2.48 GHz | at most 4.5 dB | 1.73 dB | ss_hot |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -13.01 dB | ff_hot |
-| IIP3, cubic fit of a single-tone sweep | at least -12 dBm | -1.77 dBm | ff_hot |
+| IIP3, cubic fit of a single-tone sweep | at least -12 dBm | -1.87 dBm | ff_hot |
 | mu, 0.1 to 10 GHz | above 1 | 1.0017 | at 0.1 GHz, every corner |
 | active power | at most 12 mW at tt | 7.42 mW | tt |
-| power-down current, clk at 100 MHz | at most 1 uA at ff_hot | 0.033 uA | ff_hot |
+| power-down current, clk at 100 MHz | at most 1 uA at ff_hot | 0.034 uA | ff_hot |
 | pass bit at -13 dBm of output | 1 | 1 | every corner |
 | wrong pass bits at -18, -14, -12 and -8 dBm | 0 | 0 | every corner |
 | the same with mismatch, 10 samples | 0 | 0 | ss_cold and ff_hot |
@@ -62,7 +62,7 @@ so no figure is from an extracted netlist.
 | vbias overshoot after a current step | at most 10% | 0% | every corner |
 | bias settled after pdn falls | at most 10 us | 4.75 us | ss_cold |
 | NF, stretch | at most 3 dB at tt | 1.20 dB | tt |
-| IIP3, stretch | at least -8 dBm at tt | -0.14 dBm | tt |
+| IIP3, stretch | at least -8 dBm at tt | -0.37 dBm | tt |
 
 The real-number model, the sequencer's own bench and flow, and the drawn core are not built yet; their rows
 stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The plot below is the receive path at tt from the
