@@ -3,12 +3,13 @@ Bagwick bias loop: response of vbias to a current step, with the amplifier's gat
 .param vdd=1.8 vddd=1.8
 .include $ROOT/bench/cells.inc
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/bagwick.spice
 
-* the bias block and the amplifier, wired as in the core, on an ideal ground
+* the bias block and the amplifier, wired as in the core with the macro's Ls and Ld, on an ideal ground
 xbias vbias vcas pdn vdda 0 bias
 xlna rfin ls tank rfout vbias vcas vdda 0 lna
-xls ls 0 inductor l=1n q=10
-xld tank vdda inductor l=3n q=10
+xls ls 0 inductor l={macro_ls + 0.2n} q=10
+xld tank vdda inductor l={macro_ld} q=10
 rin rfin_ac rfin 50
 cin rfin_ac 0 10p
 rout rfout 0 50

@@ -94,7 +94,7 @@ Changes to the plan
      - serious
      - A constant-gm replica loop: a tenth-size copy of M1 and M2 is held at a transconductance of about
        1/Rdegen by an amplifier whose output is vbias, so the gain follows the poly resistor alone (S21 13.4
-       to 14.9 dB).
+       to 14.9 dB in the sparam bench of the CI run of commit 76a9182).
      - ``s21`` and ``tester_level`` at every corner
    * - The loop is a feedback amplifier with a state of zero current.
      - serious

@@ -80,7 +80,8 @@ Uneven release of det_clear
 
 Detector settling of 115 to 145 ns
    At 2 uA and with large hold capacitors the detector missed the 120 ns settling budget. It runs at 7 to 8 uA
-   with 0.1 and 0.2 pF holds and 1.5 ns filter sections, and settles in 40 to 104 ns.
+   with 0.1 and 0.2 pF holds and 1.5 ns filter sections, and settles in 40 to 104 ns
+   (bench/blocks/detector_tb.sp at tt, ss_cold, ss_hot and ff_hot).
 
 Hysteresis from the set-reset latch
    A NAND set-reset latch on the StrongARM outputs loaded them by its stored state and gave about 2 mV of
