@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all install build refs macro test pytest signoff sizing clean
+.PHONY: all install build layout layout-plot refs macro wake test pytest signoff sizing clean
 
 all: install build macro
 
@@ -13,17 +13,34 @@ install:
 
 include rtl/sequencer.mk
 
-build: build/sequencer.vvp build/sequencer_cells.spice refs
+build: build/sequencer.vvp build/sequencer_cells.spice layout
 
-# tester references from the chip bench's own netlist, at tt
-refs: build/refs.inc
+# the drawn core and M1's gate resistance, which the macro reads; drawn afresh every time, in seconds
+layout:
+	$(PYTHON) layout/core.py
 
-build/refs.inc: bench/chip.sp bench/board.spice build/sequencer.vvp $(wildcard spice/*.spice) bagwick/refs.py
-	$(PYTHON) -m bagwick.refs --out $@
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/bagwick_core.gds doc/img/core.png
+
+# tester references, searched at tt on the netlist that signoff simulates
+# The sim's verdict is ignored because a drift from the old references is the reason to remake them.
+# A failed search writes no refs.inc and the copy fails.
+REFS_RUN := build/signoff/refs
+
+refs: build/sequencer.vvp layout
+	-signoff sim signoff/bagwick.toml refs --corner tt --out $(REFS_RUN)
+	cp $(REFS_RUN)/spec/refs/tt/refs.inc bench/refs.inc
 
 # the whole macro at the typical corner
 macro: build
 	signoff sim signoff/bagwick.toml chip --corner tt
+
+# the wake-up screen at every corner; CI runs it at ss_cold alone
+WAKE_RUN := build/signoff/wake
+wake: build
+	-signoff sim signoff/bagwick.toml wake_chip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out $(WAKE_RUN) -j $(JOBS)
+	mkdir -p doc/runs
+	cp $(WAKE_RUN)/spec/table.md doc/runs/wake_chip.md
 
 test: pytest signoff
 
@@ -31,6 +48,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run signoff/bagwick_core.toml -j $(JOBS)
 	signoff run signoff/bagwick.toml -j $(JOBS)
 
 # Latin hypercube sweep, kriging fit, swarm and corner check; writes build/sizing/

@@ -6,7 +6,6 @@ blocks) and SIGNOFF_DIR set. Prints a1, a3 and iip3_dbm.
 
 import os
 import sys
-from pathlib import Path
 
 from . import measure, ngspice
 
@@ -14,11 +13,10 @@ PARTS = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/tone.inc"]
 
 
 def main():
-    try:
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as error:
-        print(f"bagwick.model_bench: {error.args[0]} is not set; signoff sets it", file=sys.stderr)
+    paths = ngspice.command_bench("bagwick.model_bench")
+    if paths is None:
         return 2
+    header, netlist, folder = paths
     lines = [f"* model bench, {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}", f".include {header}", f".include {netlist}"]
     lines += [ngspice.deck_body(ngspice.ROOT / part) for part in PARTS]
     (folder / "run.sp").write_text("\n".join(lines + [".end", ""]))

@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,3 +103,14 @@ def run(folder, timeout=600):
     if done.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {folder}: {(bad or [f'exit code {done.returncode}'])[0].strip()[:160]}")
     return log
+
+
+def command_bench(program):
+    """The models header, the cells netlist and the run folder that signoff gives a command bench, or None after
+    saying which variable is missing."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        print(f"{program}: {missing[0]} is not set; signoff sets it", file=sys.stderr)
+        return None
+    return tuple(Path(os.environ[name]) for name in names)

@@ -1,7 +1,9 @@
 * Test board: DC blocks, gate inductor, pads, supply and ground leads
 
-* gate inductor, as chosen by the sizing sweep, which overrides it per sample
-.param board_lg=7n
+* gate inductor, which the sizing sweep overrides per sample
+* The sweep chose 7 nH on the schematic. The extracted core adds about 40 fF on rfin, which moved the
+* match to 2.37 GHz at ss_hot, so the part is 6.6 nH.
+.param board_lg=6.6n
 
 .subckt board port1 port2 supply rfin rfout vdda vssa
 

@@ -1,10 +1,10 @@
 * Whole macro on the board with the tester: leveling, one screen, and its verdict.
-* Included by chip.sp and stale.sp, after the kit models and cells.
+* Included by chip.sp, stale.sp and wake_chip.sp, after the kit models and cells.
 
 .include $ROOT/bench/cells.inc
 .include $ROOT/bench/macro.inc
 .include $ROOT/bench/sequencer_cosim.spice
-.include $ROOT/build/refs.inc
+.include $ROOT/bench/refs.inc
 
 * tester settings
 * out_dbm is the output level the tester levels to; a negative tester_dbm sets the tester directly
@@ -12,6 +12,16 @@
 .param rf_freq=2.44e9 vref_cm_v=0.5
 .csparam out_dbm_set={out_dbm}
 .csparam tester_dbm_set={tester_dbm}
+
+* wake-up
+* Every tester event after pdn falls (RF, clk, reset, start) comes wake later. pdn starts at
+* pdn_start and falls within the first nanosecond, and rst_n starts at rst_start.
+.param wake=0 pdn_start=0 rst_start=0 max_step=35p
+.csparam max_step_set={max_step}
+.csparam wake_set={wake}
+.csparam stop_set={wake + 420n}
+.csparam w5_end={wake + 50n}
+.csparam pass_time={wake + 418n}
 
 * macro on the board
 xboard port1 port2 supply rfin rfout vdda vssa board
@@ -36,7 +46,7 @@ rload port2 0 50
 * The window's edges and the corrections are ramps rather than steps, which the solver can follow.
 .func inside(t0) {min(max((time - t0)/edge + 0.5, 0), 1)*min(max((t0 + window - time)/edge + 0.5, 0), 1)}
 .func stepped(t0) {min(max((time - t0 - window - edge)/ramp, 0), 1)}
-.param w1=6n w2=16n w3=26n w4=36n w5=44n
+.param w1={wake + 6n} w2={wake + 16n} w3={wake + 26n} w4={wake + 36n} w5={wake + 44n}
 bms1 0 ms1 i={inside(w1)*1e3*v(port2)*v(port2)/window}
 bms2 0 ms2 i={inside(w2)*1e3*v(port2)*v(port2)/window}
 bms3 0 ms3 i={inside(w3)*1e3*v(port2)*v(port2)/window}
@@ -60,7 +70,10 @@ bgain4 gain4 0 v={sqrt(ms_target/max(v(ms4), 1e-6))}
 bemf emf 0 v={tester_dbm < 0 ? emf_fixed : emf_guess
 + * (1 + stepped(w1)*(v(gain1) - 1)) * (1 + stepped(w2)*(v(gain2) - 1))
 + * (1 + stepped(w3)*(v(gain3) - 1)) * (1 + stepped(w4)*(v(gain4) - 1))}
-btester tester 0 v={v(emf)*sin(2*pi*rf_freq*time)}
+* The carrier waits for wake behind a PWL gate, whose corner is a breakpoint for the solver.
+vcarrier carrier 0 sin(0 1 {rf_freq} {wake})
+vrf_on rf_on 0 pwl(0 0 {wake + 1p} 0 {wake + 2p} 1)
+btester tester 0 v={v(emf)*v(carrier)*v(rf_on)}
 rtester tester port1 50
 
 * tester DC levels, each through 1 kohm
@@ -73,42 +86,68 @@ rref_cm vref_cm_bench vref_cm 1k
 
 * tester logic, 50 ohm and 0.2 ns edges
 * The screen starts once the leveling is done; clk runs at 100 MHz.
-vclk clk_source 0 pulse(0 {vddd} 2n 0.2n 0.2n 4.8n 10n)
+vclk clk_source 0 pulse(0 {vddd} {wake + 2n} 0.2n 0.2n 4.8n 10n)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 15n 0 15.2n {vddd})
+vrst rst_source 0 pwl(0 {rst_start} {wake + 15n} {rst_start} {wake + 15.2n} {vddd})
 rrst rst_source rst_n 50
-vstart start_source 0 pwl(0 0 52n 0 52.2n {vddd} 72n {vddd} 72.2n 0)
+vstart start_source 0 pwl(0 0 {wake + 52n} 0 {wake + 52.2n} {vddd} {wake + 72n} {vddd} {wake + 72.2n} 0)
 rstart start_source start 50
 vtest test_source 0 {vddd}
 rtest test_source test_en 50
-vpdn pdn_source 0 0
+vpdn pdn_source 0 pwl(0 {pdn_start} 1n 0)
 rpdn pdn_source pdn 50
 cdone done 0 2f
 cpass pass 0 2f
 
+* solver
+* On the extracted core a screen took 2.6 minutes, most of it in Newton iterations rejected at the
+* default reltol and in steps that XSPICE's trtol of 1 holds under the maximum step. KLU, reltol=3e-3,
+* trtol=7 and a 35 ps step (12 points a period) take it to about a minute and move vdet - vrep by
+* 0.3 mV at -14 dBm, and the references are searched with the same settings. With KLU and this reltol
+* some mismatch samples stopped at the first step on the digital supply's current, so abstol is 10 pA.
+* The wake-up screen keeps trtol at 1, since its step after the wait is set by the solver alone.
+.option klu reltol=3e-3 abstol=1e-11
+
 .control
 set num_threads=1
+if wake_set = 0
+  set xtrtol=7
+end
 save v(port2) v(pass) v(done) v(xdut.xanalog.xcore.vdet) v(xdut.xanalog.xcore.vrep)
-+ v(xdut.strobe) v(ms5) v(emf)
-tran 25p 420n 0 25p
++ v(xdut.xanalog.xcore.vref) v(vref_cm) v(xdut.strobe) v(ms5) v(emf)
+tran 25p $&stop_set 0 $&max_step_set
 
 * output level reached, and the tester level that gave it
-meas tran ms_final find v(ms5) at=50n
-meas tran emf_final find v(emf) at=50n
+meas tran ms_final find v(ms5) at=$&w5_end
+meas tran emf_final find v(emf) at=$&w5_end
 let level_db = 10*log10(ms_final/1e3/50/1e-3)
 let tester_db = 10*log10(emf_final^2/8/50/1e-3)
 print level_db tester_db
 
 * detector reading at the first strobe
-meas tran strobe_time when v(xdut.strobe)=0.9 rise=1
+* Each reading is taken as the strobe starts to rise, while the plates still sit on the hold nodes.
+let vdiff = v(xdut.xanalog.xcore.vdet) - v(xdut.xanalog.xcore.vrep)
+let vref_diff = v(xdut.xanalog.xcore.vref) - v(vref_cm)
+meas tran strobe_time when v(xdut.strobe)=0.2 rise=1
 meas tran vdet_v find v(xdut.xanalog.xcore.vdet) at=$&strobe_time
-meas tran vrep_v find v(xdut.xanalog.xcore.vrep) at=$&strobe_time
-let vdiff_mv = (vdet_v - vrep_v)*1e3
+meas tran vdiff_v find vdiff at=$&strobe_time
+let vdiff_mv = vdiff_v*1e3
 print vdiff_mv vdet_v
+
+* margins at the third strobe of each edge, positive when the part reads above the reference
+meas tran low_time when v(xdut.strobe)=0.2 rise=3
+meas tran low_part find vdiff at=$&low_time
+meas tran low_ref find vref_diff at=$&low_time
+meas tran high_time when v(xdut.strobe)=0.2 rise=8
+meas tran high_part find vdiff at=$&high_time
+meas tran high_ref find vref_diff at=$&high_time
+let margin_lo_mv = (low_part - low_ref)*1e3
+let margin_hi_mv = (high_part - high_ref)*1e3
+print margin_lo_mv margin_hi_mv
 
 * verdict
 meas tran done_time when v(done)=0.9 rise=1
-meas tran pass_v find v(pass) at=418n
+meas tran pass_v find v(pass) at=$&pass_time
 let pass = pass_v gt 0.9
 let expected = (out_dbm_set gt -15) and (out_dbm_set lt -11)
 let wrong = abs(pass - expected)

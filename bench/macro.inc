@@ -1,5 +1,5 @@
-* The levels above the leaf blocks, the lumped inductors and the board
+* The levels above the drawn core: the macro, its lumped inductors and gate resistance, and the board
 .include $ROOT/spice/inductor.spice
-.include $ROOT/spice/bagwick_core.spice
 .include $ROOT/spice/bagwick.spice
+.include $ROOT/build/layout/gate_resistance.inc
 .include $ROOT/bench/board.spice

@@ -108,3 +108,81 @@ Changes to the plan
        and vref_cm when it rises, with the preamplifier auto-zeroed, so its gates move by the difference alone
        and its own offset is stored.
      - ``window`` at every corner and ``window_mismatch`` at ss_cold and ff_hot
+
+The drawn core
+--------------
+
+A second reading of the first cut against the plan for the drawn core found the cases below. Each one is
+covered by a row of ``signoff run`` on the extracted core, a test or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The kit's MOS cards have no gate resistance and the extraction is capacitance only, so M1's gate
+       resistance appears nowhere. At tt on the schematic 5 ohm costs 0.2 dB of S21 and 0.17 dB of NF, and
+       19 ohm (40 fingers of 7 um contacted at one end) 0.74 and 0.62 dB.
+     - serious
+     - M1 is drawn with its gates contacted at both ends, and its gate resistance sits in series with the
+       gate at the macro level.
+     - ``s21``, ``nf`` and ``s11`` with the resistor in
+   * - The references were built from the schematic at tt, so an extracted core would be judged against a
+       schematic's edges, and benches would share a result.
+     - serious
+     - bench/refs.inc is committed and made by ``make refs`` on the netlist that signoff simulates. The refs
+       bench searches them again and prints the drift.
+     - ``refs_current``
+   * - The sampling plates kick the hold nodes at every strobe. vdet - vrep crept about 4 mV over the
+       high-edge votes at ss_hot, -14 dBm.
+     - serious
+     - Each hold is ten units of the plate's 7x7 um MIM, and the margin is read at the third strobe.
+     - plate-kick figures at tt, ss_hot and ff_cold in the test-path notes; ``margin_lo_mv`` and
+       ``margin_hi_mv`` of the chip bench
+   * - A screen right after power-down was never simulated. The wake bench shows the bias alone.
+     - serious
+     - A chip bench that starts in power-down with test_en high and screens after the datasheet's wait.
+     - ``wake_screen`` at ss_cold; every corner by ``make wake``
+   * - The low edge moves furthest at ss_hot, where no mismatch run was made. The margin at -14 dBm there is
+       about 7.6 mV.
+     - serious
+     - A mismatch run at ss_hot too.
+     - ``window_mismatch_hot``
+   * - The cubic fit gives an IIP3 about 1 dB above a two-tone transient at tt. The specification defines
+       IIP3 by the cubic fit, and the margin is wide either way.
+     - minor
+     - A two-tone check at tt as a recorded make target.
+     - comes with the real-number model (still open in the pending list)
+   * - References read at a later strobe carry the kick of the placeholder references used while searching,
+       about 0.45 dB at the high edge.
+     - serious
+     - Each edge is read at its first strobe.
+     - ``refs_current``; ``tester_level`` at ff_cold
+   * - In power-down with test_en high, as a tester that sets test_en first leaves it, the test path drew
+       165 uA at ff_hot against 1 uA.
+     - serious
+     - The core enables its test path with test_en and not pdn.
+     - ``powerdown``, which reports the larger current of test_en low and high
+   * - The extraction keeps every finger as a device, and wake_chip at a fixed 25 ps step would be 400,000
+       steps.
+     - serious
+     - One extracted chip run was timed before CI was budgeted (2.6 minutes at the default settings, about a
+       minute with the solver settings of the chip bench). wake_chip lets the step grow during the wait and
+       runs at ss_cold in CI.
+     - the measured CI time in the README
+   * - The offset budget asked for 70 um2 preamplifier devices and a 13 um2 latch pair. The preamplifier is
+       auto-zeroed, its gate at that size would take only 0.2 of the plate step, and a 4 um2 latch already
+       kicked back at ff_hot.
+     - serious
+     - The budget comes from the built sizes, with the margin at least 3.5 sigma and the preamplifier's gate
+       under 0.3 of the plate.
+     - ``window_mismatch`` and ``window_mismatch_hot``
+   * - The gate resistance was a typed value, so a drawing with gates contacted at one end (19 ohm) would sign
+       off with the figures of 5 ohm.
+     - serious
+     - layout/core.py computes it from the fingers that layout/lna.py draws and writes the include that the
+       macro reads.
+     - tests/test_gate_resistance.py (18.7 ohm and 4.7 ohm); ``s21`` and ``nf``

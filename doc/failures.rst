@@ -127,3 +127,71 @@ Co-simulated sequencer frozen after an earlier analysis
    The chip bench first searched its tester level with short transients. Any analysis run before the screen's
    transient (op, ac or tran, with or without reset) left the Icarus process of d_cosim at its old time, and
    the sequencer never left reset. The tester now levels itself inside the one transient (bench/chip.inc).
+
+Drawn core
+----------
+
+Gain at ss_hot after extraction
+   The extracted core gave 12.37 dB at ss_hot against 12.86 dB on the schematic. The rfin net took about
+   40 fF of wiring (15 fF of it to ls, beside Cex), which moved the input match from 2.44 to 2.37 GHz, and
+   the mid, ls and tank nets added 120, 115 and 195 fF. Lg went from 7 to 6.6 nH to centre the match, and
+   Rdegen from 231 to 189 ohm, which raised S21 to 13.35 dB at ss_hot and 15.28 dB at ff_cold.
+
+Screen at -27 dBm at ss_hot
+   With the detector on the tank the amplifier's gain is 0.5 dB lower than in receive mode, so with 12.9 dB
+   of S21 the output sat at -14.59 dBm and the low edge read it 2.6 mV low. The lower Rdegen above brought
+   the output to about -14.2 dBm and the margin to 3.1 mV.
+
+Screen cut short
+   The transient was shortened to 400 ns, but at ss_hot the start pulse is taken one clock later and done
+   rises at 402.6 ns, so the pass bit was read before the screen ended and three mismatch samples looked like
+   a comparator 28 mV off. The transient runs to 420 ns again and pass is read at 418 ns.
+
+First step of mismatch samples
+   With KLU and reltol=3e-3 three of ten mismatch samples stopped at the first time step on the digital
+   supply's current. Either setting alone ran them. abstol=1e-11 runs every sample.
+
+Extracted chip runs too slow for CI
+   One extracted screen took 2.6 minutes against about a minute on the schematic. Most of the time went to
+   rejected Newton iterations at the default reltol and to steps that XSPICE's forced trtol of 1 kept under
+   the maximum. KLU, reltol=3e-3, trtol=7 (set xtrtol) and a 35 ps step bring it to about a minute. A 40 ps
+   step was faster again but moved vdet - vrep by 0.66 mV.
+
+Via cuts 5 nm too close
+   Cut arrays were snapped cut by cut, so two via4 columns came out 0.795 um apart against 0.8. The array's
+   origin is snapped once and the cuts step from it by the exact pitch.
+
+pdn shorted to vssa
+   The via stack of the enable cell's vssa rail sat on the pdn input stub. It moved to a tab below the rail.
+
+Detector cut off from the tank
+   Removing the estimated wire loads from bagwick_core also removed rw_tank, the only link between tank and
+   the detector's input, and the references read about 0 mV. The detector now takes tank itself, and the refs
+   bench refuses references that do not rise with the level.
+
+Subcells left out of the GDS
+   The first GDS of the core held the top cell alone, because the writer selected that cell without its
+   children. It now writes the cell with its whole hierarchy.
+
+Tie implants of neighbouring devices
+   Body ties of devices placed side by side stood 0.34 um apart, so their implants were 0.04 um and their
+   nwells 0.03 um apart (0.38 and 1.27 um needed). The implant and nwell are filled between facing ties, and
+   ties of unequal height stand 0.74 um further apart.
+
+Dummies and MIM spacing
+   A one-finger PMOS dummy at L 0.18 has a 0.33 um contact bar that came 0.14 um from the next finger
+   (poly.2), so dummies have two fingers. Magic needs capm 1.34 um from unrelated met3, and met3 near a
+   capacitor breaks capm.2b, so stacks near capacitors moved out and the lanes there run on met2.
+
+Comparator halves
+   The first drawing of the comparator added about 1.5 mV of systematic offset: one fire lane on one side, a
+   latch-output lane over one input unit, the latch_tail lane crossing one node track only, and unequal
+   tracks. Mirrored fire lanes, lanes dropped between units and dummies, and a node_2 track lengthened to
+   node_1's capacitance took it to under 0.8 mV (extracted, by a trip-point ramp at tt, ss and ff). The hold
+   line beside the output tracks coupled 0.45 fF to out_n and 0.16 fF to out_p, so it now comes in over the
+   tail row on both sides.
+
+Resistors in two pieces
+   xrsink and xrref do not fit upright in one piece, and the kit's model adds its contact resistance to each
+   piece, so the drawn pair read 0.4 to 0.5% high against the schematic's single resistor. The schematic
+   lists the two pieces as drawn.

@@ -5,7 +5,11 @@
 * about 5% high with the detector's tap on it.
 .param macro_ls=0.69n macro_ld=3.3n
 .subckt bagwick_analog rfin rfout vdda vssa pdn test_en vref_lo vref_hi vref_cm ref_sel strobe det_clear cmp
-xcore rfin rfout ls tank pdn test_en vref_lo vref_hi vref_cm ref_sel strobe det_clear cmp vdda vssa bagwick_core
+* M1's gate resistance
+* The kit's transistor cards carry none and the extraction is capacitance only, so it is added here in series
+* with the gate. m1_gate_res comes from the drawn fingers (build/layout/gate_resistance.inc, made by make layout).
+rgate_m1 rfin gate {m1_gate_res}
+xcore gate rfout ls tank pdn test_en vref_lo vref_hi vref_cm ref_sel strobe det_clear cmp vdda vssa bagwick_core
 xls ls vssa inductor l={macro_ls} q=10
 xld tank vdda inductor l={macro_ld} q=10
 .ends bagwick_analog

@@ -6,21 +6,19 @@
 xlna rfin ls tank rfout vbias vcas vdda vssa lna
 xbias vbias vcas pdn vdda vssa bias
 
-* gain screen
-xdet tank_det vdet vrep det_clear test_en vdda vssa detector
-xref vref_lo vref_hi ref_sel vref vdda vssa refmux
-xcmp vdet vrep vref vref_cm strobe test_en cmp vdda vssa comparator
+* test path enable
+* The test path runs on test_en and not pdn, so a tester that raises test_en before it lowers pdn
+* draws nothing. The PMOS are off in power-down and take L=0.2, since L=0.15 leaks 50 nA/um at ff_hot.
+xtestinvp test_en_b test_en vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtestinvn test_en_b test_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtestpa test_mid pdn vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtestpb test_on test_en_b test_mid vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtestna test_on pdn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtestnb test_on test_en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* estimated wire loads
-* The tank run to the detector tap is the one RF net that leaves the amplifier, so it gets a series
-* resistance as well as its capacitance.
-rw_tank tank tank_det 2
-cw_tank tank_det vssa 8f
-cw_vbias vbias vssa 15f
-cw_vcas vcas vssa 15f
-cw_vdet vdet vssa 5f
-cw_vrep vrep vssa 5f
-cw_vref vref vssa 10f
-cw_strobe strobe vssa 10f
-cw_cmp cmp vssa 5f
+* gain screen
+xdet tank vdet vrep det_clear test_on vdda vssa detector
+xref vref_lo vref_hi ref_sel vref vdda vssa refmux
+xcmp vdet vrep vref vref_cm strobe test_on cmp vdda vssa comparator
+
 .ends bagwick_core

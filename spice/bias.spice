@@ -33,13 +33,15 @@ xma sa vbias vssa vssa sky130_fd_pr__nfet_01v8 l=0.15 w={lna_w1/bias_ratio} nf=4
 + ad={2*0.29*lna_w1/40} as={3*0.29*lna_w1/40} pd={4*(lna_w1/40+0.29)} ps={6*(lna_w1/40+0.29)}
 
 * four times branch a, for gm(ma) = 1/Rdegen in square law
+* Drawn as four units of branch a around it, so each unit has its own outer sources (12 source strips).
 xmcb xb vcas sb vssa sky130_fd_pr__nfet_01v8 l=0.15 w={4*lna_w2/bias_ratio} nf=16
-+ ad={8*0.29*lna_w2/40} as={9*0.29*lna_w2/40} pd={16*(lna_w2/40+0.29)} ps={18*(lna_w2/40+0.29)}
++ ad={8*0.29*lna_w2/40} as={12*0.29*lna_w2/40} pd={16*(lna_w2/40+0.29)} ps={24*(lna_w2/40+0.29)}
 xmb sb vbias degen vssa sky130_fd_pr__nfet_01v8 l=0.15 w={4*lna_w1/bias_ratio} nf=16
-+ ad={8*0.29*lna_w1/40} as={9*0.29*lna_w1/40} pd={16*(lna_w1/40+0.29)} ps={18*(lna_w1/40+0.29)}
++ ad={8*0.29*lna_w1/40} as={12*0.29*lna_w1/40} pd={16*(lna_w1/40+0.29)} ps={24*(lna_w1/40+0.29)}
 
-* Rdegen, 230 ohm for 42 mS in M1 at tt
-xrdegen degen vssa vssa sky130_fd_pr__res_high_po w=5.73 l=2.8
+* Rdegen, 189 ohm for 51 mS in M1 at tt. At 231 ohm the extracted core fell to 12.4 dB at ss_hot, and
+* the screen at -27 dBm, which reads the gain 0.5 dB lower with the detector on the tank, needs 12.9 dB there.
+xrdegen degen vssa vssa sky130_fd_pr__res_high_po w=5.73 l=2.05
 
 * level shift
 * The followers bring xa and xb down into the PMOS pair's range. Their sinks are resistors rather than

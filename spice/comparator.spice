@@ -77,7 +77,7 @@ xbiasen bias_top enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as
 * 46 kohm sets 22 uA at tt
 xrbias bias_top tail_gate vssa sky130_fd_pr__res_high_po w=0.35 l=46
 * a quarter of the tail
-xmbias tail_gate tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbias tail_gate tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * minimum pull-down
 xbiasoff tail_gate enable_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -99,9 +99,12 @@ xswrep vrep det_on plate_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * W=4 settles the plates within the latch delay
 xswref vref ref_on plate_p vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswcm cm_int ref_on plate_n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.1 pF against about 30 fF at each gate, so the gates see 0.77 of the input step
-xcsp plate_p gate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcsn plate_n gate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0.1 pF each, with the gates on the top plates, so the bottom plate's capacitance to the
+* substrate loads the driven plate node rather than the floating gate. On the extracted core a
+* differential plate step reaches the gates as 0.78 to 0.84 of itself over the corners, so the gate
+* node is 0.19 (ss_hot) to 0.28 (ff_cold) of the plate.
+xcsp gate_p plate_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn gate_n plate_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * auto-zero switches
 * small for little charge injection, L=0.2 for little leakage off the floating gates
@@ -113,19 +116,21 @@ xazn gate_n hold out_n vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.2 ad=0.145 as=0.14
 * vdda - 0.4 V and the latch takes them on NMOS inputs.
 xloadp vdda out_p vssa sky130_fd_pr__res_high_po w=1 l=27
 xloadn vdda out_n vssa sky130_fd_pr__res_high_po w=1 l=27
-* W/L 16 for a gain near 4 without loading the 0.1 pF coupling capacitors much
-xinp out_p gate_p tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinn out_n gate_n tail vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W/L 16 for a gain near 4. The gate node must stay under 0.3 of the plate so that the plate step
+* reaches it. At 8/0.5 um it was 0.33 at tt on the schematic, and at 6.4/0.4 um 0.34 at ff_cold on
+* the extracted core, so the pair is 5.6/0.35 um, the same W/L with a smaller gate.
+xinp out_p gate_p tail vssa sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36
+xinn out_n gate_n tail vssa sky130_fd_pr__nfet_01v8 w=5.6 l=0.35 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36
 * four times the mirror, 90 uA at tt
-xtail tail tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtail tail tail_gate vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=6.96 pd=34.32 ps=51.48
 
 * StrongARM latch
 * tail sized for a decision within 0.3 ns at ss_cold
-xltail latch_tail fire vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xltail latch_tail fire vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * 2 um2 inputs. The latch offset is not auto-zeroed and sets most of the comparator's spread;
 * 4 um2 inputs kicked the 9 kohm loads hard enough to fail at ff_hot.
-xlinp node_1 out_n latch_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlinn node_2 out_p latch_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlinp node_1 out_n latch_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xlinn node_2 out_p latch_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * minimum-length regeneration pair
 xlcn1 latch_1 latch_2 node_1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcn2 latch_2 latch_1 node_2 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

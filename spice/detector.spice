@@ -14,9 +14,12 @@ xcln clear_b det_clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 * is the level the replica settles to, about 0.4 V at tt, and its gate is the shared bias.
 * enable switch, a few mV of drop at 8 uA
 xrefen ref_top enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrref ref_top bias vssa sky130_fd_pr__res_high_po w=0.35 l=97
+* 97 kohm, folded into two equal pieces in series to fit the block's height. The model adds its
+* head resistance and end correction to every piece, so both pieces are listed.
+xrref1 ref_top ref_mid vssa sky130_fd_pr__res_high_po w=0.35 l=48.5
+xrref2 ref_mid bias vssa sky130_fd_pr__res_high_po w=0.35 l=48.5
 * same size and current density as the detector
-xcopy bias bias rest vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xcopy bias bias rest vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=12.76 as=6.38 pd=90.32 ps=45.16
 xrrest rest vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
 * 0.8 pF decoupling
 xcbias bias vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -34,8 +37,9 @@ xcgrep gate_rep vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * sink mirror
 xsinken sink_top enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 139 kohm sets 8 uA at tt
-xrsink sink_top sink_gate vssa sky130_fd_pr__res_high_po w=0.35 l=139
+* 139 kohm sets 8 uA at tt, in two pieces as drawn
+xrsink1 sink_top sink_mid vssa sky130_fd_pr__res_high_po w=0.35 l=69.5
+xrsink2 sink_mid sink_gate vssa sky130_fd_pr__res_high_po w=0.35 l=69.5
 * 40 um2 sinks, about 0.3 mV of detector offset from their current mismatch
 xsinkref sink_gate sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 0.5 pF against the sinks' drain coupling
@@ -46,33 +50,66 @@ xsinkoff sink_gate enable_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.
 * The tank drives the source through Ctap while the gate stays at its filtered bias, so the
 * gate-source junction is the rectifying diode. The rectified level follows the tank peak with
 * Ut rather than n*Ut, which gives 13 mV per dB at the low edge. 1 pF is ten times the 95 fF
-* at the source, 90% of the tank at the low-cap corner; keep the bottom plate (c1) on the tank.
+* at the source, 90% of the tank at the low-cap corner. The tank is on the top plate (c0), so the
+* bottom plate's capacitance to the substrate loads the peak node rather than the tank, and the
+* replica's tap puts the same on peak_rep.
 xctap tank peak sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * clear switch in the drain, a few mV of drop at the conduction peaks
 xdetdrain det_drain det_clear vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 22 um2 for matching, W/L 88 so that the conduction peaks stay near weak inversion at 8 uA
-xdet det_drain gate_det peak vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xdet det_drain gate_det peak vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=12.76 as=6.38 pd=90.32 ps=45.16
 * sink switch on the drain side, where its charge stays off the sink gate
 xdetsw peak clear_b det_sink vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdetsink det_sink sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Two 1.5 ns sections leave under 1 mV of 2.44 GHz ripple, which matters because the comparator
-* samples vdet. The larger 0.2 pF unit is on vdet, where the comparator plates take charge.
-xrdet1 peak det_mid vssa sky130_fd_pr__res_high_po w=0.35 l=15
-xcdet1 det_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrdet2 det_mid vdet vssa sky130_fd_pr__res_high_po w=0.35 l=7.3
-xcdet2 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Two RC sections leave under 1 mV of 2.44 GHz ripple, which matters because the comparator
+* samples vdet. The hold on vdet is ten units of the comparator's 7x7 um plate, so each strobe moves
+* it by a tenth of the plate's step over every capacitor corner. A hold this large slows the
+* settling after det_clear, so the resistors are short (about 3 and 2.5 kohm) and the middle node
+* takes six units to keep the ripple down.
+xrdet1 peak det_mid vssa sky130_fd_pr__res_high_po w=0.35 l=2.0
+xcdet1_1 det_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet1_2 det_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet1_3 det_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet1_4 det_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet1_5 det_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet1_6 det_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrdet2 det_mid vdet vssa sky130_fd_pr__res_high_po w=0.35 l=1.6
+xcdet2_1 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_2 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_3 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_4 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_5 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_6 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_7 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_8 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_9 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdet2_10 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * replica
 * every device and capacitor as in the detector, with its tap capacitor on vdda
 xctaprep vdda peak_rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrepdrain rep_drain det_clear vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrep rep_drain gate_rep peak_rep vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xrep rep_drain gate_rep peak_rep vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=12.76 as=6.38 pd=90.32 ps=45.16
 xrepsw peak_rep clear_b rep_sink vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrepsink rep_sink sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrrep1 peak_rep rep_mid vssa sky130_fd_pr__res_high_po w=0.35 l=15
-xcrep1 rep_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrrep2 rep_mid vrep vssa sky130_fd_pr__res_high_po w=0.35 l=7.3
-xcrep2 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrrep1 peak_rep rep_mid vssa sky130_fd_pr__res_high_po w=0.35 l=2.0
+xcrep1_1 rep_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep1_2 rep_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep1_3 rep_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep1_4 rep_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep1_5 rep_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep1_6 rep_mid vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrrep2 rep_mid vrep vssa sky130_fd_pr__res_high_po w=0.35 l=1.6
+xcrep2_1 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_2 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_3 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_4 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_5 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_6 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_7 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_8 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_9 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcrep2_10 vrep vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * clear
 * det_clear opens both drains and both sinks and ties both hold nodes to rest. Switching the

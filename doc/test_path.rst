@@ -1,0 +1,236 @@
+Test path
+=========
+
+The gain screen reads the load tank with a peak detector and its replica, and a comparator weighs the
+difference of their hold nodes (vdet - vrep) against the bench reference (vref - vref_cm). The sequencer
+strobes the comparator five times at each window edge and takes the majority. This note covers the parts of
+the path that set how well those readings hold: the hold capacitors, the references, the enable in
+power-down, and a screen started straight after wake-up. The figures come from the schematic with its
+estimated wire loads unless a run is named as extracted. Runs of the first cut use its own references
+(vref_lo_mv 78.47, vref_hi_mv 149.94) and the others the schematic's new ones (78.383 and 149.053).
+
+Hold capacitors and the plate kick
+----------------------------------
+
+While strobe is low the comparator's two 0.1 pF plates (7x7 um MIM) sit on vdet and vrep. When strobe rises
+they move to vref and vref_cm, and when it falls they come back carrying the reference, so each strobe pulls
+vdet - vrep towards vref - vref_cm by Cs/(Cs + Chold) of the distance. With the first cut's 0.2 pF holds
+that was a third, and the tap restores only part of it before the next strobe.
+
+Each hold is now ten units of the plate's own 7x7 um MIM, so the ratio holds over the capacitor corners and
+in the layout. The larger hold slows the detector after det_clear, so the two filter resistors went from
+about 16 and 8 kohm to 3 and 2.5 kohm and the middle node from one unit to six. The preamplifier pair went
+from 8/0.5 um to 6.4/0.4 um (the same W/L), because the gate node loaded the plate with 0.33 of its
+capacitance at tt and the plate step must reach the gate.
+
+.. list-table:: Plate kick at -14 dBm of output
+   :header-rows: 1
+
+   * - Corner
+     - Design
+     - Step per strobe, low edge (mV)
+     - Step per strobe, high edge (mV)
+     - Creep over the screen (mV)
+     - margin_lo_mv
+   * - tt
+     - first cut
+     - -1.64
+     - +4.73
+     - +3.34
+     - 13.69
+   * - tt
+     - ten-unit holds
+     - -0.41
+     - +1.04
+     - +1.35
+     - 14.23
+   * - ss_hot
+     - first cut
+     - -0.95
+     - +3.15
+     - +4.09
+     - 6.84
+   * - ss_hot
+     - ten-unit holds
+     - -0.21
+     - +0.62
+     - +2.51
+     - 7.72
+   * - ff_cold
+     - first cut
+     - -2.13
+     - +5.15
+     - +2.54
+     - 15.90
+   * - ff_cold
+     - ten-unit holds
+     - -0.55
+     - +1.21
+     - +0.98
+     - 15.69
+
+The step is the change of vdet - vrep from the nanosecond before the plates return to 1 to 2 ns after it,
+averaged over strobes 1 to 4 (low edge) and 6 to 9 (high edge). The creep is vdet - vrep just before the
+tenth strobe less the same just before the first. Both come from the waveforms of the chip bench
+(`signoff sim signoff/bagwick.toml chip --corner tt,ss_hot,ff_cold --at out_dbm=-14 --samples 0`), each deck
+run once more with vdet, vrep, strobe and the comparator's plate and gate nodes written out. The margins are
+the chip bench's own margin_lo_mv, with each design's own references. At ss_hot most of the remaining creep is
+the detector still rising after the first strobe, since the low-edge kicks there push the other way.
+
+With the new pair the gate node moves by 0.81 of the plate step at tt, 0.85 at ss_hot and 0.79 at ff_cold
+(the same runs, high-edge strobes), so its capacitance is 0.23, 0.17 and 0.27 of the plate's. The first
+cut's pair gave 0.75, 0.80 and 0.72. The comparator block testbench (bench/blocks/comparator_tb.sp) with the
+new pair made no wrong decision 1 mV either side of the threshold, with the slowest decision 2.54 ns after
+the strobe at ss_cold and 1.16 ns at ff_hot.
+
+Settling and ripple
+~~~~~~~~~~~~~~~~~~~
+
+The first strobe comes 120 ns (SETTLE cycles) after det_clear falls. The block testbench
+(bench/blocks/detector_tb.sp at ss_cold) settles to within 1 mV as below.
+
+.. list-table:: Detector settling after det_clear, ss_cold
+   :header-rows: 1
+
+   * - Tank amplitude (mV)
+     - First cut (ns)
+     - Ten-unit holds (ns)
+   * - 110
+     - 65
+     - 92
+   * - 150 (low edge)
+     - 72
+     - 103
+   * - 250 (high edge)
+     - 85
+     - 119
+   * - 350 (-8 dBm)
+     - 94
+     - 129
+   * - 110 after a 350 mV hold
+     - 64
+     - 95
+
+The low edge is read at the first strobe and settles 17 ns ahead of it. The high edge is read 110 ns later,
+so the 250 and 350 mV cases have time to spare there, but note that the 350 mV case no longer settles
+inside the 120 ns window on its own. The 2.44 GHz ripple on vdet was measured with a copy of the same
+testbench cut to three amplitudes (150, 250 and 350 mV), as the peak-to-peak of vdet over its last
+nanosecond. At ff_hot, the worst corner for the ripple, it is 0.39, 0.66 and 0.93 mV, against 0.60, 1.02 and
+1.44 mV in the first cut. At ss_cold it is 0.16, 0.27 and 0.38 mV.
+
+Margins
+~~~~~~~
+
+The chip bench prints margin_lo_mv and margin_hi_mv, the signed (vdet - vrep) - (vref - vref_cm) just before
+the third (deciding) strobe of each edge. A positive figure means the part reads above that edge's
+reference. The table gives the deciding margins at the inner points from
+`signoff sim signoff/bagwick.toml chip --samples 0` (every corner of the rows). These runs had M1's
+estimated gate resistance (4.68 ohm) in the macro.
+
+.. list-table:: Margins at the inner points
+   :header-rows: 1
+
+   * - Corner
+     - margin_lo_mv at -14 dBm
+     - margin_hi_mv at -12 dBm
+   * - tt
+     - 14.23
+     - -20.84
+   * - ss_hot
+     - 7.72
+     - -26.05
+   * - ss_cold
+     - 19.12
+     - -13.30
+   * - ff_hot
+     - 8.19
+     - -28.63
+   * - ff_cold
+     - 15.69
+     - -21.68
+
+With mismatch (10 samples each) at ss_hot and ff_hot no screen at -14 or -12 dBm gave a wrong bit, and
+margin_lo_mv at -14 dBm ran from 5.8 to 9.4 mV at ss_hot and from 6.3 to 9.8 mV at ff_hot
+(`signoff sim signoff/bagwick.toml chip --corner ss_hot,ff_hot --at out_dbm=-14,-12`, with the gate
+resistance). The margin carries only the detector's mismatch, because the latch's offset acts after it.
+
+References
+----------
+
+The references vref_lo and vref_hi are design values and live in bench/refs.inc, which is committed. The
+refs bench of signoff (`python3 -m bagwick.refs`) builds chip decks on the netlist that signoff simulates,
+with the references replaced by placeholders, and levels them to 0.3 dB either side of each edge. Each
+reference is vdet - vrep at the first strobe, interpolated to exactly -15.00 and -11.00 dBm. The first strobe
+is the only one that comes before any plate has moved the hold nodes, and later strobes would carry the kick
+of the placeholders. A run at -8 dBm gives the hold level that the stale bench starts from. The bench writes
+its own refs.inc and prints drift_mv, the larger distance of its two references from the committed ones, and
+the row refs_current holds that under 1 mV at tt. `make refs` runs the bench at tt and copies its refs.inc
+over bench/refs.inc.
+
+On the schematic with the ten-unit holds `make refs` gave vref_lo_mv = 78.383 and vref_hi_mv = 149.053
+(vdet_stale 0.6461 V), 0.09 and 0.89 mV below the first cut's values, in 3 min 42 s for its five runs. Once
+signoff simulated the extracted core (as drawn at the time, with M1's gate resistance of 4.69 ohm) it gave
+76.395 and 148.399 (vdet_stale 0.6461 V) in 14 min 14 s, with other simulations sharing the machine. Those
+are the values in bench/refs.inc, 1.99 mV from the schematic's, so refs_current fails until the references
+are remade after a change of that size.
+
+Enable in power-down
+--------------------
+
+The core runs the test path on test_en and not pdn, from an inverter and a NOR gate in bagwick_core, so a
+tester that raises test_en before it lowers pdn draws nothing. Without the gate the detector, its bias, the
+preamplifier tail and the comparator bias drew 164.9 uA at ff_hot with test_en high. The powerdown bench now
+runs test_en low and high in one deck and reports the larger. With the gate it reads 0.0333 uA with test_en
+low and 0.0335 uA with test_en high (`signoff sim signoff/bagwick.toml powerdown --corner ff_hot`), and
+0.0334 uA with test_en high on the extracted core.
+
+Screen after wake-up
+--------------------
+
+The wake_chip bench is the chip bench started in power-down with test_en high. pdn falls at 0, and the RF,
+clk, reset and start all come 10 us later, the datasheet's wait. At the chip bench's 25 ps step the wait
+alone would be 400,000 steps, so the bench lets the step grow to 10 ns while nothing moves and relies on the
+solver to shorten it once the tester starts. The RF carrier starts behind a PWL gate and the clock is a pulse
+source, so both put breakpoints at their start, and from there the truncation error of the 2.44 GHz signal
+keeps the step near 19 ps. We checked this on the time points, and compared the same free step with the
+fixed one on an ordinary screen.
+
+.. list-table:: Step control at tt, -14 dBm of output
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - Median and largest step (ps)
+     - ngspice time (s)
+     - vdiff_mv
+     - margin_lo_mv
+     - margin_hi_mv
+   * - chip, largest step 25 ps
+     - 22,453
+     - 18.7, 25.0
+     - 39
+     - 92.782
+     - 14.236
+     - -55.368
+   * - chip, largest step 1 ns
+     - 22,442
+     - 18.6, 29.6
+     - 40
+     - 92.796
+     - 14.241
+     - -55.300
+   * - wake_chip, largest step 10 ns
+     - 1,361 in the wait, 22,412 after it
+     - 18.6, 29.6 after the wait
+     - 40
+     - 92.991
+     - 14.525
+     - -55.884
+
+The free step moves vdiff_mv by 0.014 mV and the margins by 0.005 and 0.068 mV, well inside the 0.05 dB
+that the tester levels to. The woken part reads 0.21 mV higher than the one started from its operating
+point. The ngspice times are for one run alone on the machine, with a waveform written out to count the
+steps. A largest step of 1 ns in the wait gave the same figures in 49 s. On the schematic with the gate
+resistance the wake_screen row met at every corner at -14 and -12 dBm, and one run at ss_cold, the slowest
+wake, took 49 s through signoff. On the extracted core the same run took 3 min 20 s, with margin_lo_mv
+18.58 and no wrong bit.
