@@ -40,7 +40,9 @@ WAKE_RUN := build/signoff/wake
 wake: build
 	-signoff sim signoff/bagwick.toml wake_chip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out $(WAKE_RUN) -j $(JOBS)
 	mkdir -p doc/runs
-	cp $(WAKE_RUN)/spec/table.md doc/runs/wake_chip.md
+	{ echo "# wake_chip at every corner"; echo; \
+	  echo "Written by \`make wake\` (\`signoff sim signoff/bagwick.toml wake_chip\` at the five corners, extracted core) from the run's spec/table.md. CI runs the row at ss_cold alone."; \
+	  echo; cat $(WAKE_RUN)/spec/table.md; echo; echo '```'; cat $(WAKE_RUN)/spec/values.csv; echo '```'; } > doc/runs/wake_chip.md
 
 test: pytest signoff
 

@@ -18,7 +18,6 @@
 * pdn_start and falls within the first nanosecond, and rst_n starts at rst_start.
 .param wake=0 pdn_start=0 rst_start=0 max_step=35p
 .csparam max_step_set={max_step}
-.csparam wake_set={wake}
 .csparam stop_set={wake + 420n}
 .csparam w5_end={wake + 50n}
 .csparam pass_time={wake + 418n}
@@ -72,7 +71,7 @@ bemf emf 0 v={tester_dbm < 0 ? emf_fixed : emf_guess
 + * (1 + stepped(w3)*(v(gain3) - 1)) * (1 + stepped(w4)*(v(gain4) - 1))}
 * The carrier waits for wake behind a PWL gate, whose corner is a breakpoint for the solver.
 vcarrier carrier 0 sin(0 1 {rf_freq} {wake})
-vrf_on rf_on 0 pwl(0 0 {wake + 1p} 0 {wake + 2p} 1)
+vrf_on rf_on 0 pwl(0 0 {wake + 1p} 0 {wake + 101p} 1)
 btester tester 0 v={v(emf)*v(carrier)*v(rf_on)}
 rtester tester port1 50
 
@@ -105,12 +104,12 @@ cpass pass 0 2f
 * trtol=7 and a 35 ps step (12 points a period) take it to about a minute and move vdet - vrep by
 * 0.3 mV at -14 dBm, and the references are searched with the same settings. With KLU and this reltol
 * some mismatch samples stopped at the first step on the digital supply's current, so abstol is 10 pA.
-* The wake-up screen keeps trtol at 1, since its step after the wait is set by the solver alone.
+* The wake-up screen, whose step after the wait is set by the solver alone, keeps trtol at 1.
 .option klu reltol=3e-3 abstol=1e-11
 
 .control
 set num_threads=1
-if wake_set = 0
+if max_step_set < 1n
   set xtrtol=7
 end
 save v(port2) v(pass) v(done) v(xdut.xanalog.xcore.vdet) v(xdut.xanalog.xcore.vrep)

@@ -6,4 +6,8 @@ Bagwick chip bench with the detector's hold node left at its -8 dBm reading
 
 * hold node as a screen at -8 dBm of output left it, from the references' run
 .ic v(xdut.xanalog.xcore.vdet)={vdet_stale}
+
+* The tester starts 100 ns late. The precharge spreads to the detector's source, whose gate capacitance
+* loads the tank through the tap as it falls back, and the gain drifted 0.1 dB while the tester leveled.
+.param wake=100n
 .end

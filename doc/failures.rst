@@ -195,3 +195,10 @@ Resistors in two pieces
    xrsink and xrref do not fit upright in one piece, and the kit's model adds its contact resistance to each
    piece, so the drawn pair read 0.4 to 0.5% high against the schematic's single resistor. The schematic
    lists the two pieces as drawn.
+
+Tester leveling in the stale bench
+   With the ten-unit holds the precharge of vdet spreads through the filter to the detector's source, whose
+   gate capacitance loads the tank through the tap as it falls back. The gain drifted 0.1 dB while the tester
+   leveled, and at ff_hot and ff_cold the level missed -18 dBm by more than 0.05 dB, so the bench gave no
+   verdict. The stale bench now starts its tester 100 ns after the precharge. Started 30 ns late, the RF's
+   step-like start also stopped the solver at ff with trtol at 7, so the RF now ramps in over 100 ps.

@@ -130,3 +130,15 @@ rounded to W1 280 um (40 fingers of 7 um), W2 180 um, Lg 7 nH, Ls 0.69 nH and Ce
 Every corner meets the specification's rows with margin. S11 at ff_hot is 0.1 dB short of the optimiser's own
 -13 dB target, which only had to hold at tt. The least mu is set at 0.1 GHz, where both ports look into their DC
 blocks and the amplifier is almost lossless, so mu cannot rise much above 1 there whatever the sizes.
+
+After layout
+------------
+
+The extracted core moved the sized point. At ss_hot S21 fell from 12.86 dB (schematic, with M1's gate
+resistance) to 12.37 dB and the input match from 2.44 to 2.37 GHz, because the wiring adds about 40 fF on
+rfin, half of it beside Cex, and 115 to 195 fF on ls, mid and tank. Two values were retuned on the extracted
+core, with the sizes of the sweep kept: Lg from 7 to 6.6 nH, which brings the match back to the band, and
+Rdegen from 231 to 189 ohm, which raises gm by about 20%. The second also covers the screen, which sees the
+gain 0.5 dB lower than the receive path because the detector loads the tank in test mode. The resulting
+figures are in the README, from the CI run that made them. The sweep itself still runs on the schematic; the
+kriging surrogates were not refitted on extracted samples.

@@ -21,7 +21,12 @@ Each hold is now ten units of the plate's own 7x7 um MIM, so the ratio holds ove
 in the layout. The larger hold slows the detector after det_clear, so the two filter resistors went from
 about 16 and 8 kohm to 3 and 2.5 kohm and the middle node from one unit to six. The preamplifier pair went
 from 8/0.5 um to 6.4/0.4 um (the same W/L), because the gate node loaded the plate with 0.33 of its
-capacitance at tt and the plate step must reach the gate.
+capacitance at tt and the plate step must reach the gate. On the extracted core that pair still loaded the
+plate with 0.34 at ff_cold, so it is now 5.6/0.35 um and the gates sit on the plates' top plates, where the
+bottom plate's capacitance to the substrate stays off them. A differential step of vref against vref_cm
+through the extracted core then reaches the gates as 0.78 (ff_cold) to 0.84 (ss_hot) of itself, so the gate
+node is 0.19 to 0.28 of the plate over the five corners. The comparator testbench made no wrong decision at
+ss_cold and ff_hot with the new pair, and its slowest decision was 2.51 ns after the strobe (ss_cold).
 
 .. list-table:: Plate kick at -14 dBm of output
    :header-rows: 1
@@ -168,11 +173,10 @@ the row refs_current holds that under 1 mV at tt. `make refs` runs the bench at 
 over bench/refs.inc.
 
 On the schematic with the ten-unit holds `make refs` gave vref_lo_mv = 78.383 and vref_hi_mv = 149.053
-(vdet_stale 0.6461 V), 0.09 and 0.89 mV below the first cut's values, in 3 min 42 s for its five runs. Once
-signoff simulated the extracted core (as drawn at the time, with M1's gate resistance of 4.69 ohm) it gave
-76.395 and 148.399 (vdet_stale 0.6461 V) in 14 min 14 s, with other simulations sharing the machine. Those
-are the values in bench/refs.inc, 1.99 mV from the schematic's, so refs_current fails until the references
-are remade after a change of that size.
+(vdet_stale 0.6461 V), 0.09 and 0.89 mV below the first cut's values. The committed values come from the
+extracted core as it now stands (Rdegen 189 ohm, Lg 6.6 nH, M1's gate resistance of 4.69 ohm and the chip
+bench's solver settings): vref_lo_mv = 76.261, vref_hi_mv = 148.755 and vdet_stale 0.6458 V, in 1 min 50 s
+for the five runs side by side.
 
 Enable in power-down
 --------------------
@@ -183,6 +187,54 @@ preamplifier tail and the comparator bias drew 164.9 uA at ff_hot with test_en h
 runs test_en low and high in one deck and reports the larger. With the gate it reads 0.0333 uA with test_en
 low and 0.0335 uA with test_en high (`signoff sim signoff/bagwick.toml powerdown --corner ff_hot`), and
 0.0334 uA with test_en high on the extracted core.
+
+Solver settings
+---------------
+
+On the extracted core one screen took 2 min 38 s at ngspice's defaults (tt, -14 dBm, alone on the machine),
+against about a minute on the schematic, and the extraction keeps every finger as a device (about 440
+against 200). Most of the time went to Newton iterations rejected at the default reltol and to steps held
+short by trtol, which XSPICE forces to 1 in any deck with a code model. The chip bench now runs with KLU,
+reltol=3e-3, abstol=1e-11 and trtol=7 (``set xtrtol``), with the step bounded at 35 ps. The table compares
+the bound on one mismatch sample (ss_hot, -14 dBm of output, seed 5), each run with one other beside it.
+
+.. list-table:: Largest step, with the other settings as in the chip bench
+   :header-rows: 1
+
+   * - Largest step
+     - trtol
+     - ngspice time (s)
+     - vdiff_mv
+   * - 25 ps
+     - 1
+     - 85
+     - 81.960
+   * - 25 ps
+     - 7
+     - 84
+     - 81.981
+   * - 30 ps
+     - 7
+     - 64
+     - 81.801
+   * - 35 ps
+     - 7
+     - 59
+     - 81.632
+   * - 40 ps
+     - 7
+     - 52
+     - 81.318
+   * - 50 ps
+     - 7
+     - 51
+     - 80.710
+
+The 35 ps bound reads 0.35 mV (0.03 dB) low against 25 ps, and the references are searched with the same
+settings, so the edges carry the same offset. KLU with reltol=3e-3 and the default abstol stopped three of ten
+mismatch samples at ss_hot at their first step, on the digital supply's current, while either setting alone
+ran them; abstol=1e-11 runs all of them. The wake-up screen keeps trtol at 1, because after its 10 us wait
+the solver alone sets its step.
 
 Screen after wake-up
 --------------------
