@@ -79,5 +79,15 @@ times the length, over the finger count, and a quarter of that with both ends co
    * - preamplifier pair and latch input pair
      - common-centroid with a dummy at each end, the two halves mirrored
 
-The extraction keeps every finger as a device of its own, so the extracted core holds about 440 devices
+The extraction keeps every finger as a device of its own, so the extracted core holds about 445 devices
 against 200 in the schematic, and LVS merges them for the match.
+
+Sign-off notes
+--------------
+
+The core's sign-off (``signoff run signoff/bagwick_core.toml``) prints the note "decks with kit devices that
+are in no layout: sparam (3)", which gates nothing and does not name the devices. In the deck that the sparam
+bench ran (its run.sp in the run folder), every kit device lies inside the extracted core; the elements
+outside it are ideal ones: the board, M1's series gate resistor from ``build/layout/gate_resistance.inc`` and
+the inductor models Ls and Ld, which the plan keeps off the core. Dropping the block subcircuits that
+``bench/cells.inc`` defines beside the core left the count at three. What the three are was not found.

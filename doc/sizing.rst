@@ -139,6 +139,8 @@ resistance) to 12.37 dB and the input match from 2.44 to 2.37 GHz, because the w
 rfin, half of it beside Cex, and 115 to 195 fF on ls, mid and tank. Two values were retuned on the extracted
 core, with the sizes of the sweep kept: Lg from 7 to 6.6 nH, which brings the match back to the band, and
 Rdegen from 231 to 189 ohm, which raises gm by about 20%. The second also covers the screen, which sees the
-gain 0.5 dB lower than the receive path because the detector loads the tank in test mode. The resulting
+gain 0.5 dB lower than the receive path because the detector loads the tank in test mode. The higher gm
+costs supply power: 9.68 mW at tt in the CI run of commit 45b90ed, against 7.42 mW on the schematic in the
+CI run of commit 76a9182, under the specification's 12 mW. The resulting
 figures are in the README, from the CI run that made them. The sweep itself still runs on the schematic; the
 kriging surrogates were not refitted on extracted samples.

@@ -236,6 +236,13 @@ mismatch samples at ss_hot at their first step, on the digital supply's current,
 ran them; abstol=1e-11 runs all of them. The wake-up screen keeps trtol at 1, because after its 10 us wait
 the solver alone sets its step.
 
+In the CI run of commit 45b90ed the operating point of the six ff_hot chip runs without mismatch failed gmin
+and source stepping and was found by ngspice's transient op, which signoff notes. The initial solution of the
+-13 dBm run (its run.log) has the comparator's output latch, two cross-coupled NOR gates, resolved with state
+at 1.976 V and state_b at 0 V, and no node near a metastable level. Such a latch has two stable points and, with
+no mismatch, no reason to take either, which is the likely cause; the samples with mismatch converged by gmin
+stepping. The first strobe overwrites that state, and every row of those runs was met.
+
 Screen after wake-up
 --------------------
 
@@ -244,7 +251,7 @@ clk, reset and start all come 10 us later, the datasheet's wait. At the chip ben
 alone would be 400,000 steps, so the bench lets the step grow to 10 ns while nothing moves and relies on the
 solver to shorten it once the tester starts. The RF carrier starts behind a PWL gate and the clock is a pulse
 source, so both put breakpoints at their start, and from there the truncation error of the 2.44 GHz signal
-keeps the step near 19 ps. We checked this on the time points, and compared the same free step with the
+keeps the step near 19 ps. The run's time points show this, and the table compares the same free step with the
 fixed one on an ordinary screen.
 
 .. list-table:: Step control at tt, -14 dBm of output

@@ -36,39 +36,53 @@ block through the 43 kohm bias resistor and the bias loop starts from zero. The 
 | clk, rst_n, start | in | tester clock (10 to 100 MHz), reset (active low) and start of a screen |
 | done, pass | out | screen finished; gain inside the window |
 
-The references are made by `make refs` from the chip bench's own netlist at tt, interpolated to exactly -15.00
-and -11.00 dBm of output, and then held at every corner.
+The references are design values, committed in `bench/refs.inc`. `make refs` searches them on the chip bench at
+tt with the drawn core extracted, at exactly -15.00 and -11.00 dBm of output, and they are then held at every
+corner. The refs row of the sign-off reruns the search and holds the committed values within 1 mV of it.
 
 ## Results
 
-Figures from `signoff run signoff/bagwick.toml`, run by `.ci/run` in a fresh clone of commit 76a9182, at the five corners of the specification
-(tt; ss and ff at 1.62 and 1.98 V, -20 and 85 C), on schematics with estimated wire loads. No layout exists yet,
-so no figure is from an extracted netlist.
+Figures from `.ci/run` in a fresh clone of commit 45b90ed, which ran `signoff run signoff/bagwick_core.toml`
+(SIGNOFF PASS) and `signoff run signoff/bagwick.toml` (SIGNOFF OPEN, on the rows listed below) at the five
+corners of the specification (tt; ss and ff at 1.62 and 1.98 V, -20 and 85 C). Every bench simulates the drawn
+core as Magic extracts it from `build/layout/bagwick_core.gds` (devices and wiring capacitance), with M1's gate
+resistance computed from the drawing, and the kit's standard cells of the sequencer extracted from the kit's
+layout. The whole CI run took 21 min 14 s on 8 cores.
 
 | Row | Specification | Worst | Where |
 |---|---|---|---|
-| S21 at 2.44 GHz | at least 12 dB | 13.43 dB (up to 14.85) | ss_hot |
-| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 1.73 dB | ss_hot |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -13.01 dB | ff_hot |
-| IIP3, cubic fit of a single-tone sweep | at least -12 dBm | -1.87 dBm | ff_hot |
+| S21 at 2.44 GHz | at least 12 dB | 13.35 dB (up to 15.28) | ss_hot |
+| NF, 2.40 to 2.48 GHz | at most 4.5 dB | 1.94 dB | ss_hot |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -16.93 dB | ff_hot |
+| IIP3, cubic fit of a single-tone sweep | at least -12 dBm | -1.66 dBm | ff_cold |
 | mu, 0.1 to 10 GHz | above 1 | 1.0017 | at 0.1 GHz, every corner |
-| active power | at most 12 mW at tt | 7.42 mW | tt |
-| power-down current, clk at 100 MHz | at most 1 uA at ff_hot | 0.034 uA | ff_hot |
+| active power | at most 12 mW at tt | 9.68 mW | tt |
+| power-down current, clk at 100 MHz, test_en low and high | at most 1 uA at ff_hot | 0.033 uA | ff_hot |
 | pass bit at -13 dBm of output | 1 | 1 | every corner |
 | wrong pass bits at -18, -14, -12 and -8 dBm | 0 | 0 | every corner |
 | the same with mismatch, 10 samples | 0 | 0 | ss_cold and ff_hot |
+| wrong pass bits at the inner test points with mismatch, 10 samples | 0 | 0 | ss_hot |
 | pass bit with the tester at -27 dBm | 1 | 1 | every corner |
 | wrong pass bits at -18 dBm with the hold node left at its -8 dBm level | 0 | 0 | every corner |
+| wrong pass bits of a screen started 10 us after pdn falls | 0 | 0 | ss_cold (every corner in doc/runs/wake_chip.md) |
+| drift of the committed tester references from a fresh search | at most 1 mV | 0 mV | tt |
 | vbias overshoot after a current step | at most 10% | 0% | every corner |
-| bias settled after pdn falls | at most 10 us | 4.75 us | ss_cold |
-| NF, stretch | at most 3 dB at tt | 1.20 dB | tt |
-| IIP3, stretch | at least -8 dBm at tt | -0.37 dBm | tt |
+| bias settled after pdn falls | at most 10 us | 4.72 us | ss_cold |
+| NF, stretch | at most 3 dB at tt | 1.39 dB | tt |
+| IIP3, stretch | at least -8 dBm at tt | -0.56 dBm | tt |
+| S21 of the core's own sign-off | at least 12 dB | 13.35 dB | ss_hot |
 
-The real-number model, the sequencer's own bench and flow, and the drawn core are not built yet; their rows
-stand in `signoff/pending`, so the verdict is SIGNOFF OPEN. The plot below is the receive path at tt from the
-same run's sparam and noise benches (made by `python3 -m bagwick.plots`).
+The core's own sign-off found zero DRC errors in KLayout's and Magic's decks, an LVS match and its planted layout
+fault. The macro's two planted circuit faults were caught. The drawn core is 1.21e5 um2 (figure of the same run).
+
+The real-number model, the sequencer's own bench and flow, the logic fault, the two-tone check, the crossings
+and the datasheet are not built yet. Their rows stand in `signoff/pending`, so the macro's verdict is SIGNOFF
+OPEN. The plots below are the receive path at tt from the same run's sparam and noise benches (made by
+`python3 -m bagwick.plots`) and the drawn core (made by `make layout-plot`).
 
 ![S-parameters, NF and mu at tt](doc/img/receive_tt.png)
+
+![the drawn core](doc/img/core.png)
 
 ## Set-up
 
@@ -76,12 +90,14 @@ Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds the sequencer's views and the tester references, and runs the whole macro at tt |
-| `make test` | runs the Python tests, then `signoff run signoff/bagwick.toml` |
+| `make` | installs the Python packages, builds the sequencer's views, draws the core and runs the whole macro at tt |
+| `make test` | runs the Python tests, then `signoff run` on signoff/bagwick_core.toml and on signoff/bagwick.toml |
 
-`make sizing` runs the kriging sweep of the amplifier (seven minutes on six cores here, see doc/sizing.rst) and `make refs`
-remakes the tester references alone. The machine needs ngspice 45, Icarus Verilog, Yosys and the SKY130 kit
-under `$PDK_ROOT`; `.ci/run` shows the whole installation.
+Other targets: `make layout` draws the core into build/layout/ (seconds), `make layout-plot` remakes
+doc/img/core.png, `make refs` remakes the tester references, `make wake` runs the wake-up screen at every corner
+into doc/runs/wake_chip.md, and `make sizing` runs the kriging sweep of the amplifier (seven minutes on six cores
+here, see doc/sizing.rst). The machine needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and the
+SKY130 kit under `$PDK_ROOT`; `.ci/run` shows the whole installation.
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed, with their reason, in
@@ -92,9 +108,10 @@ only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed, with th
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block: lna, bias, detector, refmux, comparator, inductor, the core and the macro |
+| layout/ | the klayout.db scripts that draw the core, one per block, the top level and the plot (see doc/layout.rst) |
 | rtl/ | the sequencer in SystemVerilog and its build rules |
 | bench/ | the board, the benches that signoff runs, and block testbenches in bench/blocks/ |
 | bagwick/ | Python: kriging, particle swarm, the sizing sweep, the tester references and the benches' measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet notes, the design review, the sizing record and the design failures |
-| tests/ | Python tests; tests/cases/ holds inputs that the project wrote |
+| doc/ | the design review, the sizing record, the test path, the drawn core, runs recorded by make targets and the design failures |
+| tests/ | Python tests; tests/cases/ holds inputs that the project wrote, tests/faults/ the planted faults' patches |
