@@ -24,10 +24,11 @@ layout-plot: layout
 
 # tester references, searched at tt on the netlist that signoff simulates
 # The sim's verdict is ignored because a drift from the old references is the reason to remake them.
-# A failed search writes no refs.inc and the copy fails.
+# The run folder is cleared first, so a failed search leaves no refs.inc and the copy fails.
 REFS_RUN := build/signoff/refs
 
 refs: build/sequencer.vvp layout
+	rm -rf $(REFS_RUN)
 	-signoff sim signoff/bagwick.toml refs --corner tt --out $(REFS_RUN)
 	cp $(REFS_RUN)/spec/refs/tt/refs.inc bench/refs.inc
 
@@ -38,6 +39,7 @@ macro: build
 # the wake-up screen at every corner; CI runs it at ss_cold alone
 WAKE_RUN := build/signoff/wake
 wake: build
+	rm -rf $(WAKE_RUN)
 	-signoff sim signoff/bagwick.toml wake_chip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out $(WAKE_RUN) -j $(JOBS)
 	mkdir -p doc/runs
 	{ echo "# wake_chip at every corner"; echo; \
