@@ -102,7 +102,7 @@ cpass pass 0 2f
 * On the extracted core a screen took 2.6 minutes, most of it in Newton iterations rejected at the
 * default reltol and in steps that XSPICE's trtol of 1 holds under the maximum step. KLU, reltol=3e-3,
 * trtol=7 and a 35 ps step (12 points a period) take it to about a minute and move vdet - vrep by
-* 0.3 mV at -14 dBm, and the references are searched with the same settings. With KLU and this reltol
+* 0.35 mV at -14 dBm, and the references are searched with the same settings. With KLU and this reltol
 * some mismatch samples stopped at the first step on the digital supply's current, so abstol is 10 pA.
 * The wake-up screen, whose step after the wait is set by the solver alone, keeps trtol at 1.
 .option klu reltol=3e-3 abstol=1e-11

@@ -131,43 +131,54 @@ Co-simulated sequencer frozen after an earlier analysis
 Drawn core
 ----------
 
+Unless an entry names another run, its figures come from one bench at one corner on the extracted core as it
+then stood, ``signoff sim signoff/bagwick.toml BENCH --corner CORNER``, with the bench and corner named.
+
 Gain at ss_hot after extraction
-   The extracted core gave 12.37 dB at ss_hot against 12.86 dB on the schematic. The rfin net took about
-   40 fF of wiring (15 fF of it to ls, beside Cex), which moved the input match from 2.44 to 2.37 GHz, and
-   the mid, ls and tank nets added 120, 115 and 195 fF. Lg went from 7 to 6.6 nH to centre the match, and
-   Rdegen from 231 to 189 ohm, which raised S21 to 13.35 dB at ss_hot and 15.28 dB at ff_cold.
+   The extracted core gave 12.37 dB at ss_hot against 12.86 dB on the schematic (sparam, ss_hot). The rfin net
+   took about 40 fF of wiring (15 fF of it to ls, beside Cex), which moved the input match from 2.44 to 2.37
+   GHz, and the mid, ls and tank nets added 120, 115 and 195 fF (capacitances summed per net in the core's
+   extracted netlist of the CI run of commit 45b90ed). Lg went from 7 to 6.6 nH to centre the match, and
+   Rdegen from 231 to 189 ohm, which raised S21 to 13.35 dB at ss_hot and 15.28 dB at ff_cold (CI run of
+   commit 45b90ed).
 
 Screen at -27 dBm at ss_hot
-   With the detector on the tank the amplifier's gain is 0.5 dB lower than in receive mode, so with 12.9 dB
-   of S21 the output sat at -14.59 dBm and the low edge read it 2.6 mV low. The lower Rdegen above brought
-   the output to about -14.2 dBm and the margin to 3.1 mV.
+   With the detector on the tank the amplifier's gain is 0.5 dB lower than in receive mode, so with 12.9 dB of
+   S21 the output sat at -14.59 dBm and the low edge read it 2.6 mV low (chip, ss_hot, tester at -27 dBm). The
+   lower Rdegen above brought the output to about -14.2 dBm and the margin to 3.1 mV (the same run after the
+   change).
 
 Screen cut short
    The transient was shortened to 400 ns, but at ss_hot the start pulse is taken one clock later and done
    rises at 402.6 ns, so the pass bit was read before the screen ended and three mismatch samples looked like
-   a comparator 28 mV off. The transient runs to 420 ns again and pass is read at 418 ns.
+   a comparator 28 mV off (chip, ss_hot, with its mismatch samples). The transient runs to 420 ns again and
+   pass is read at 418 ns.
 
 First step of mismatch samples
    With KLU and reltol=3e-3 three of ten mismatch samples stopped at the first time step on the digital
-   supply's current. Either setting alone ran them. abstol=1e-11 runs every sample.
+   supply's current (chip, ss_hot, with its mismatch samples). Either setting alone ran them. abstol=1e-11
+   runs every sample.
 
 Extracted chip runs too slow for CI
    One extracted screen took 2.6 minutes against about a minute on the schematic. Most of the time went to
    rejected Newton iterations at the default reltol and to steps that XSPICE's forced trtol of 1 kept under
    the maximum. KLU, reltol=3e-3, trtol=7 (set xtrtol) and a 35 ps step bring it to about a minute. A 40 ps
-   step was faster again but moved vdet - vrep by 0.66 mV.
+   step was faster again but moved vdet - vrep by 0.66 mV. The runs are those of the solver table in the test
+   path's document (chip decks at tt, -14 dBm, run alone in ngspice).
 
 Via cuts 5 nm too close
-   Cut arrays were snapped cut by cut, so two via4 columns came out 0.795 um apart against 0.8. The array's
-   origin is snapped once and the cuts step from it by the exact pitch.
+   Cut arrays were snapped cut by cut, so two via4 columns came out 0.795 um apart against 0.8 (drc of
+   ``signoff run signoff/bagwick_core.toml``). The array's origin is snapped once and the cuts step from it by
+   the exact pitch.
 
 pdn shorted to vssa
-   The via stack of the enable cell's vssa rail sat on the pdn input stub. It moved to a tab below the rail.
+   The via stack of the enable cell's vssa rail sat on the pdn input stub (lvs of ``signoff run
+   signoff/bagwick_core.toml``). It moved to a tab below the rail.
 
 Detector cut off from the tank
    Removing the estimated wire loads from bagwick_core also removed rw_tank, the only link between tank and
-   the detector's input, and the references read about 0 mV. The detector now takes tank itself, and the refs
-   bench refuses references that do not rise with the level.
+   the detector's input, and the references read about 0 mV (refs, tt). The detector now takes tank itself,
+   and the refs bench refuses references that do not rise with the level.
 
 Subcells left out of the GDS
    The first GDS of the core held the top cell alone, because the writer selected that cell without its
@@ -175,30 +186,35 @@ Subcells left out of the GDS
 
 Tie implants of neighbouring devices
    Body ties of devices placed side by side stood 0.34 um apart, so their implants were 0.04 um and their
-   nwells 0.03 um apart (0.38 and 1.27 um needed). The implant and nwell are filled between facing ties, and
-   ties of unequal height stand 0.74 um further apart.
+   nwells 0.03 um apart (0.38 and 1.27 um needed; drc of ``signoff run signoff/bagwick_core.toml``). The
+   implant and nwell are filled between facing ties, and ties of unequal height stand 0.74 um further apart.
 
 Dummies and MIM spacing
-   A one-finger PMOS dummy at L 0.18 has a 0.33 um contact bar that came 0.14 um from the next finger
-   (poly.2), so dummies have two fingers. Magic needs capm 1.34 um from unrelated met3, and met3 near a
-   capacitor breaks capm.2b, so stacks near capacitors moved out and the lanes there run on met2.
+   A one-finger PMOS dummy at L 0.18 has a 0.33 um contact bar that came 0.14 um from the next finger (poly.2,
+   drc of ``signoff run signoff/bagwick_core.toml``), so dummies have two fingers. Magic needs capm 1.34 um
+   from unrelated met3, and met3 near a capacitor breaks capm.2b, so stacks near capacitors moved out and the
+   lanes there run on met2.
 
 Comparator halves
    The first drawing of the comparator added about 1.5 mV of systematic offset: one fire lane on one side, a
    latch-output lane over one input unit, the latch_tail lane crossing one node track only, and unequal
    tracks. Mirrored fire lanes, lanes dropped between units and dummies, and a node_2 track lengthened to
-   node_1's capacitance took it to under 0.8 mV (extracted, by a trip-point ramp at tt, ss and ff). The hold
-   line beside the output tracks coupled 0.45 fF to out_n and 0.16 fF to out_p, so it now comes in over the
-   tail row on both sides.
+   node_1's capacitance took it to under 0.8 mV. These offsets come from a ramp of vdet - vrep through the
+   trip point at tt, ss and ff on the comparator drawn alone (``python3 layout/core.py --block comparator``)
+   and extracted by ``signoff extract`` in a scratch configuration; that deck is not kept in the project. The
+   hold line beside the output tracks coupled 0.45 fF to out_n and 0.16 fF to out_p, so it now comes in over
+   the tail row on both sides.
 
 Resistors in two pieces
    xrsink and xrref do not fit upright in one piece, and the kit's model adds its contact resistance to each
-   piece, so the drawn pair read 0.4 to 0.5% high against the schematic's single resistor. The schematic
-   lists the two pieces as drawn.
+   piece, so the drawn pair read 0.4 to 0.5% high against the schematic's single resistor (read on the
+   detector drawn alone and extracted in a scratch configuration; that run is not kept in the project). The
+   schematic lists the two pieces as drawn.
 
 Tester leveling in the stale bench
    With the ten-unit holds the precharge of vdet spreads through the filter to the detector's source, whose
    gate capacitance loads the tank through the tap as it falls back. The gain drifted 0.1 dB while the tester
    leveled, and at ff_hot and ff_cold the level missed -18 dBm by more than 0.05 dB, so the bench gave no
-   verdict. The stale bench now starts its tester 100 ns after the precharge. Started 30 ns late, the RF's
-   step-like start also stopped the solver at ff with trtol at 7, so the RF now ramps in over 100 ps.
+   verdict (stale, ff_hot and ff_cold, in the CI run of commit d656c34). The stale bench now starts its tester
+   100 ns after the precharge. Started 30 ns late, the RF's step-like start also stopped the solver at ff with
+   trtol at 7, so the RF now ramps in over 100 ps.

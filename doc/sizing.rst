@@ -135,8 +135,10 @@ After layout
 ------------
 
 The extracted core moved the sized point. At ss_hot S21 fell from 12.86 dB (schematic, with M1's gate
-resistance) to 12.37 dB and the input match from 2.44 to 2.37 GHz, because the wiring adds about 40 fF on
-rfin, half of it beside Cex, and 115 to 195 fF on ls, mid and tank. Two values were retuned on the extracted
+resistance) to 12.37 dB and the input match from 2.44 to 2.37 GHz (``signoff sim signoff/bagwick.toml sparam
+--corner ss_hot`` on each), because the wiring adds about 40 fF on rfin, 15 fF of it to ls beside Cex, and 115
+to 195 fF on ls, mid and tank (capacitances summed per net in the core's extracted netlist of the CI run of
+commit 45b90ed). Two values were retuned on the extracted
 core, with the sizes of the sweep kept: Lg from 7 to 6.6 nH, which brings the match back to the band, and
 Rdegen from 231 to 189 ohm, which raises gm by about 20%. The second also covers the screen, which sees the
 gain 0.5 dB lower than the receive path because the detector loads the tank in test mode. The higher gm
