@@ -12,6 +12,8 @@ install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 include rtl/sequencer.mk
+include bench/records.mk
+include flow/flow.mk
 
 build: build/sequencer.vvp build/sequencer_cells.spice layout
 

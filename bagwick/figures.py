@@ -3,16 +3,18 @@
     python3 -m bagwick.figures sparam FILE.s2p
     python3 -m bagwick.figures noise FILE
     python3 -m bagwick.figures tone FILE
+    python3 -m bagwick.figures two_tone FILE
 """
 
 import sys
 
-from . import measure
+from . import measure, model_fit
 
 READERS = {
     "sparam": lambda path: measure.sparam_figures(*measure.read_touchstone(path)),
     "noise": lambda path: measure.noise_figures(measure.read_columns(path, 2)),
     "tone": lambda path: measure.tone_figures(measure.read_columns(path, 2)),
+    "two_tone": lambda path: model_fit.two_tone_figures(measure.read_columns(path, 4)),
 }
 
 

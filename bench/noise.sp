@@ -1,4 +1,4 @@
-Bagwick amplifier noise, 2.40 to 2.48 GHz
+Bagwick amplifier noise, 2.3 to 2.6 GHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vddd=1.8
 
@@ -9,7 +9,7 @@ Bagwick amplifier noise, 2.40 to 2.48 GHz
 * input noise referred to the EMF of port 1, in V/sqrt(Hz)
 .control
 set num_threads=1
-noise v(port2) vport1 lin 9 2.40e9 2.48e9
+noise v(port2) vport1 lin 31 2.30e9 2.60e9
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

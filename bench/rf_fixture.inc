@@ -11,7 +11,9 @@ vpdn pdn 0 0
 vtest_en test_en 0 0
 vref_sel ref_sel 0 0
 vstrobe strobe 0 0
-vdet_clear det_clear 0 {vddd}
+* det_clear falls at clear_release, which only the detector sweep brings inside its run
+.param clear_release=1
+vdet_clear det_clear 0 pwl(0 {vddd} {clear_release} {vddd} {clear_release + 0.2n} 0)
 
 * sequencer input on cmp
 ccmp cmp 0 2f

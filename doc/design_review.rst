@@ -100,7 +100,8 @@ Changes to the plan
      - serious
      - The 2 pF on vbias is its dominant pole, and a start-up injector pulls vbias up while it is below about
        0.65 V.
-     - project rows ``bias_loop`` (step response) and ``wake_time`` (start from power-down) at every corner
+     - project rows ``bias_loop`` (step response), ``bias_loop_margin`` (phase margin of the loop broken at the
+       amplifier's output) and ``wake_time`` (start from power-down) at every corner
    * - The plan's PMOS preamplifier cannot work: the kit's pfet_01v8 has a threshold of about 1.0 V (1.13 V at
        ss_cold), so pairs at 0.5 V of common mode need their common source at 1.86 V with a 1.62 V supply.
      - serious
@@ -155,7 +156,8 @@ covered by a row of ``signoff run`` on the extracted core, a test or a recorded 
        IIP3 by the cubic fit, and the margin is wide either way.
      - minor
      - A two-tone check at tt as a recorded make target.
-     - comes with the real-number model (still open in the pending list)
+     - ``make two-tone`` (doc/runs/two_tone.md): two tones at -30 and -25 dBm a tone give 1.04 and -1.27 dBm
+       against the fit's -0.56 dBm
    * - References read at a later strobe carry the kick of the placeholder references used while searching,
        about 0.45 dB at the high edge.
      - serious

@@ -218,3 +218,38 @@ Tester leveling in the stale bench
    verdict (stale, ff_hot and ff_cold, in the CI run of commit d656c34). The stale bench now starts its tester
    100 ns after the precharge. Started 30 ns late, the RF's step-like start also stopped the solver at ff with
    trtol at 7, so the RF now ramps in over 100 ps.
+
+Sequencer flow
+--------------
+
+Hold repair on pdn
+   The first run of the OpenROAD flow reported a hold slack of -2.98 ns at ``clock_gate/A_N``. OpenSTA infers a
+   gating check on the and2b clock gate, and its hold check wants pdn steady until the falling edge of clk,
+   5 ns after the edge that its 2 ns input delay counts from. The flow's repair put eight delay cells in front
+   of the gate and still left -0.92 ns. pdn is a static control that clears every register through the reset
+   synchroniser as it changes, so the SDC now drops the gating hold check from pdn (``set_false_path -hold``
+   through ``clock_gate/A_N``) and keeps the gating setup check.
+
+Real-number model
+-----------------
+
+Output amplitude by interpolation
+   The detector sweep's first fit took the output's fundamental from the samples interpolated onto a uniform
+   grid. At the chip bench's 35 ps step (seven samples a period) linear interpolation loses 2.4% of a
+   2.44 GHz tone, which a known sine in tests/test_model_fit.py showed. The fundamental is now a least-squares
+   fit of the tone and its harmonics to the solver's own samples.
+
+Model's edges against the references
+   With the output taken while the detector was already released, the model read 3 mV under vref_lo at
+   -15 dBm (model bench at tt on the extracted core), and a scratch run at -27 dBm read 8 mV under the chip
+   bench's level at the same output (that run is not kept). The model's window sat 0.25 to 0.5 dB off the
+   committed references. The chip bench's tester levels the output while
+   det_clear is still high, before the detector loads the tank. The sweep now holds det_clear high for 30 ns,
+   takes the output then, and reads the hold 120 ns after the release, and the model reads 76.6 and 148.1 mV
+   at the two edges against 76.26 and 148.76 mV.
+
+Hold time constant at ss_hot
+   The first estimate of the hold's time constant took the reading at 120 ns as settled. At ss_hot the hold
+   is 27 to 32 ns and is 2% short of its level then, so the model's reading at the first strobe was 5 mV high
+   at -6 dBm of output. The time constant now comes from the ratio of the readings at 20 and 120 ns, and the
+   fit is made to the settled levels.

@@ -66,3 +66,13 @@ sequencer-benches: build/sequencer.vvp build/sequencer_cells.spice
 	cd $(SEQUENCER_RUN) && ngspice -b sequencer_cells_tb.sp > sequencer_cells_tb.log 2>&1
 	@grep -h -E '^(pass|done|clear|strobe|ref_sel|screen|current|active|gated)[a-z_]* *=' \
 		$(SEQUENCER_RUN)/sequencer_cosim_tb.log $(SEQUENCER_RUN)/sequencer_cells_tb.log
+
+# Icarus benches around the model, the same runs as the sign-off's sequencer
+# bench
+SEQUENCER_BENCH_RUN := build/sequencer_bench
+
+.PHONY: sequencer-bench
+sequencer-bench:
+	@rm -rf $(SEQUENCER_BENCH_RUN)
+	@mkdir -p $(SEQUENCER_BENCH_RUN)
+	SIGNOFF_DIR=$(SEQUENCER_BENCH_RUN) $(PYTHON) -m bagwick.sequencer_bench

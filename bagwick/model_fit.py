@@ -1,0 +1,197 @@
+"""Fits of the real-number model's parameters to the transistors' block simulations."""
+
+import math
+
+import numpy as np
+from scipy import optimize, special
+
+from .measure import InputError, F0, Z0
+
+# The clear falls at RELEASE_TIME, and the first strobe reads the detector the sequencer's SETTLE cycles at
+# 100 MHz later. The output is taken over whole periods ending at the release, before the detector loads the
+# tank, as the chip bench's tester levels it.
+RELEASE_TIME = 30e-9
+SETTLE_TIME = 120e-9
+EARLY_TIME = 20e-9
+WINDOW_PERIODS = 20
+
+
+def split_runs(table):
+    """The runs of a table that ngspice appended run after run, split where time starts again."""
+    table = np.asarray(table, float)
+    if table.ndim != 2 or len(table) < 2:
+        raise InputError("the sweep holds no runs")
+    starts = [0, *np.nonzero(np.diff(table[:, 0]) < 0)[0] + 1, len(table)]
+    return [table[begin:end] for begin, end in zip(starts[:-1], starts[1:])]
+
+
+def fundamental(time, values, frequency, stop, periods, harmonics=3):
+    """Amplitude of the tone at frequency in values over the given number of whole periods ending at stop.
+
+    The samples are fitted by least squares with the tone and its harmonics, rather than interpolated onto a
+    grid, because the solver's steps of a seventh of a period would lose 2% of the amplitude to linear
+    interpolation.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    start = stop - periods / frequency
+    if np.any(np.diff(time) <= 0):
+        raise InputError("the time axis must rise")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise InputError(f"the record does not span {start * 1e9:.3g} to {stop * 1e9:.3g} ns")
+    chosen = (time >= start) & (time <= stop)
+    phase = 2 * np.pi * frequency * time[chosen]
+    columns = [np.ones_like(phase)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    if chosen.sum() < 4 * len(columns):
+        raise InputError("the record holds too few samples a period")
+    (_, in_phase, quadrature, *_), *_ = np.linalg.lstsq(np.column_stack(columns), values[chosen], rcond=None)
+    return float(np.hypot(in_phase, quadrature))
+
+
+def detector_points(table):
+    """(emf, output amplitude, vdiff at the first strobe, vdiff early) per level from the sweep's six columns."""
+    rows = []
+    read_time, early_time = RELEASE_TIME + SETTLE_TIME, RELEASE_TIME + EARLY_TIME
+    for run in split_runs(table):
+        time, vdiff, port2, emf = run[:, 0], run[:, 1], run[:, 3], run[:, 5]
+        if not (np.allclose(run[:, 2], time) and np.allclose(run[:, 4], time)):
+            raise InputError("the sweep's columns do not share one time axis")
+        if time[-1] < read_time * (1 - 1e-9):
+            raise InputError(f"a run ends at {time[-1] * 1e9:.3g} ns, before the reading")
+        amplitude = fundamental(time, port2, F0, RELEASE_TIME, WINDOW_PERIODS)
+        rows.append((emf[0], amplitude, np.interp(read_time, time, vdiff), np.interp(early_time, time, vdiff)))
+    if len(rows) < 3:
+        raise InputError("the detector fit needs three levels or more")
+    return np.array(rows)
+
+
+def detector_level(amplitude, tap, slope):
+    """vdet - vrep of a rectifying junction on a tone: slope ln I0(tap A / slope), in a form that does not overflow."""
+    x = tap * np.asarray(amplitude, float) / slope
+    return slope * (np.log(special.i0e(x)) + np.abs(x))
+
+
+def detector_fit(amplitude, vdiff):
+    """tap and slope of detector_level fitted to the sweep by least squares."""
+    amplitude, vdiff = np.asarray(amplitude, float), np.asarray(vdiff, float)
+    if amplitude.shape != vdiff.shape or amplitude.size < 3:
+        raise InputError("the detector fit needs three or more pairs")
+    if np.any(amplitude <= 0) or np.any(vdiff <= 0):
+        raise InputError("the detector fit needs positive amplitudes and readings")
+    # For a large tone the level is tap A less a slowly growing log, so the largest reading over its
+    # amplitude starts the tap, and 26 mV (kT/q) the slope.
+    start = [vdiff[-1] / amplitude[-1] * 1.2, 0.026]
+    fit = optimize.least_squares(lambda p: detector_level(amplitude, *p) - vdiff, start,
+                                 bounds=([1e-3, 1e-3], [100.0, 1.0]), x_scale=start)
+    if not fit.success:
+        raise InputError(f"the detector fit did not converge: {fit.message}")
+    return float(fit.x[0]), float(fit.x[1])
+
+
+def settling(read, early, read_time=SETTLE_TIME, early_time=EARLY_TIME):
+    """Time constant and settled levels of a first-order hold rising from zero, from its readings at two times.
+
+    v(t) = v_inf (1 - exp(-t / tau)), so the ratio of the early reading to the later one fixes tau alone. The
+    time constant is the median over the levels, and each settled level is its reading over 1 - exp(-t / tau).
+    """
+    read, early = np.asarray(read, float), np.asarray(early, float)
+    if read.shape != early.shape or read.size == 0:
+        raise InputError("settling needs readings in pairs")
+    ratio = early / read
+    # the ratio falls from early_time / read_time for a slow hold to 1 for an instant one
+    if np.any(ratio <= early_time / read_time) or np.any(ratio >= 1):
+        raise InputError("the early reading must lie between its share of a ramp and the later reading")
+
+    def share(tau, value):
+        return (1 - math.exp(-early_time / tau)) / (1 - math.exp(-read_time / tau)) - value
+
+    taus = [optimize.brentq(share, early_time * 1e-3, read_time * 1e4, args=(value,)) for value in ratio]
+    tau = float(np.median(taus))
+    return tau, read / (1 - math.exp(-read_time / tau))
+
+
+def test_gain(emf, amplitude, a1):
+    """Test mode's gain over the receive mode's a1, from the smallest level of the sweep."""
+    emf, amplitude = np.asarray(emf, float), np.asarray(amplitude, float)
+    smallest = np.argmin(emf)
+    if emf[smallest] <= 0 or a1 == 0:
+        raise InputError("test gain needs a positive tone and a nonzero a1")
+    return float(amplitude[smallest] / emf[smallest] / a1)
+
+
+def s21_db(emf, rfout):
+    """S21 of a two-port between 50 ohm ports from the output amplitude and the source's EMF: 2 V2 / Vs."""
+    if emf <= 0 or rfout <= 0:
+        raise InputError("S21 needs a positive tone and output")
+    return 20 * math.log10(2 * rfout / emf)
+
+
+def emf_of_dbm(level_dbm, resistance=Z0):
+    """EMF amplitude of a source of available power level_dbm behind resistance."""
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def read_model_output(text):
+    """The model bench's lines 'tone emf rfout_receive rfout_test vdiff' from Icarus, which must end with 'done'."""
+    rows = []
+    finished = False
+    for line in text.splitlines():
+        words = line.split()
+        if words == ["done"]:
+            finished = True
+        elif words[:1] == ["tone"]:
+            try:
+                values = [float(word) for word in words[1:]]
+            except ValueError:
+                raise InputError(f"the model printed a line that is not numeric: {line.strip()[:60]!r}") from None
+            if len(values) != 4 or not all(map(math.isfinite, values)):
+                raise InputError(f"the model printed a line without four finite numbers: {line.strip()[:60]!r}")
+            rows.append(values)
+    if not finished:
+        raise InputError("the model's run did not reach its end")
+    if not rows:
+        raise InputError("the model printed no tones")
+    return np.array(rows)
+
+
+TWO_TONES = (2.435e9, 2.445e9)
+TWO_TONE_WINDOW = (20e-9, 220e-9)
+
+
+def tone_amplitudes(time, values, frequencies, window):
+    """Amplitudes of the given tones in values over window, fitted together by least squares with a DC term."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    chosen = (time >= window[0]) & (time <= window[1] * (1 + 1e-9))
+    if time[0] > window[0] or time[-1] < window[1] * (1 - 1e-9):
+        raise InputError(f"the record does not span {window[0] * 1e9:.3g} to {window[1] * 1e9:.3g} ns")
+    columns = [np.ones(chosen.sum())]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * time[chosen]
+        columns += [np.cos(phase), np.sin(phase)]
+    (_, *pairs), *_ = np.linalg.lstsq(np.column_stack(columns), values[chosen], rcond=None)
+    return [float(np.hypot(pairs[2 * index], pairs[2 * index + 1])) for index in range(len(frequencies))]
+
+
+def two_tone_figures(table):
+    """IIP3 from a two-tone record (time, v(port2), time, tone EMF): the tone's available power plus half the
+    distance from the weaker fundamental to the stronger third-order product, in dB."""
+    table = np.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise InputError("the two-tone record needs four columns")
+    time, port2, emf = table[:, 0], table[:, 1], table[:, 3]
+    low, high = TWO_TONES
+    frequencies = [low, high, 2 * low - high, 2 * high - low, 2 * low, 2 * high, low + high, high - low]
+    amplitude = tone_amplitudes(time, port2, frequencies, TWO_TONE_WINDOW)
+    fundamental = min(amplitude[0], amplitude[1])
+    product = max(amplitude[2], amplitude[3])
+    if fundamental <= 0 or product <= 0:
+        raise InputError("the record holds no tones")
+    tone_dbm = 10 * math.log10(emf[0] ** 2 / (8 * Z0) / 1e-3)
+    rejection_db = 20 * math.log10(fundamental / product)
+    return {
+        "tone_dbm": tone_dbm,
+        "output_dbm": 10 * math.log10(fundamental**2 / (2 * Z0) / 1e-3),
+        "im3_dbc": -rejection_db,
+        "iip3_two_tone_dbm": tone_dbm + rejection_db / 2,
+    }

@@ -1,0 +1,31 @@
+Bagwick two-tone intermodulation, 2.435 and 2.445 GHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 vddd=1.8
+
+.include $ROOT/bench/cells.inc
+.include $ROOT/bench/macro.inc
+.include $ROOT/bench/rf_fixture.inc
+
+* level of each tone, dBm available
+.param tone_dbm=-30
+.csparam tone_dbm_set={tone_dbm}
+
+* second tone
+* The fixture's source-noise resistor sits in series with port 1 through a unity source, so a
+* current into it adds a second EMF to port 1's.
+isecond 0 source_noise sin(0 {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))/50} 2.445e9)
+
+* tight tolerances, because the third-order products sit 50 to 60 dB under the tones
+.option reltol=1e-5 abstol=1e-12 vntol=1e-7
+
+.control
+set num_threads=1
+save v(port2)
+let tone_emf = sqrt(8*50*1e-3*10^(tone_dbm_set/10))
+alter @vport1[sin] = [ 0 $&tone_emf 2.435e9 ]
+* 20 ns to settle, then 200 ns: whole periods of both tones and both products
+tran 10p 220n 0 10p
+let emf = 0*time + tone_emf
+wrdata two_tone.txt v(port2) emf
+.endc
+.end

@@ -1,0 +1,261 @@
+Bagwick datasheet
+=================
+
+Bagwick is a 2.44 GHz low-noise amplifier hard macro for SKY130, built on the kit's 1.8 V devices. It gives
+at least 12 dB of gain from a 50 ohm source into a 50 ohm load with an NF under 2 dB, and it has a gain
+screen for production test: with -27 dBm at rfin the macro itself says whether its gain lies inside 12 to
+16 dB, so a tester needs only a CW source, three DC levels and a clock. The amplifier is an inductively
+degenerated cascode whose bias holds the input device's gm at about 1/Rdegen, so the gain follows the poly
+resistor rather than the supply, threshold or mobility. Ls and Ld are lumped parts beside the drawn core,
+and Lg (Q of 30) and a DC block are on the board.
+
+Every figure in this document comes from the run named beside it. The per-corner table and the plots are
+from `.ci/run`, which ran ``signoff run signoff/bagwick.toml`` with the drawn core extracted (devices and
+wiring capacitance from Magic), M1's gate resistance computed from the drawing, and the sequencer's kit
+cells extracted from the kit's layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rfin
+     - RF in
+     - gate of M1, after the board's DC block and the off-chip gate inductor (6.6 nH, Q 30)
+   * - rfout
+     - RF out
+     - 50 ohm output from the capacitive tap of the load tank
+   * - vdda, vssa
+     - supply
+     - amplifier and test path, 1.62 to 1.98 V; vssa is the RF ground
+   * - vddd, vssd
+     - supply
+     - sequencer, same range as vdda
+   * - pdn
+     - in
+     - 1 powers every block down, whatever test_en is, and gates the sequencer's clock
+   * - test_en
+     - in
+     - 1 biases the detector, replica and comparator and lets the sequencer run, while pdn is 0
+   * - vref_lo, vref_hi
+     - in
+     - DC references of the 12 dB and 16 dB edges
+   * - vref_cm
+     - in
+     - DC level that vref_lo and vref_hi are measured from, 0.5 V
+   * - clk
+     - in
+     - tester clock, 10 to 100 MHz; may keep running in power-down
+   * - rst_n, start
+     - in
+     - sequencer reset (active low) and start of a screen (rising edge)
+   * - done, pass
+     - out
+     - screen finished; gain inside the window, valid while done is high
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - pdn
+     - test_en
+     - What runs
+   * - Receive
+     - 0
+     - 0
+     - amplifier and bias loop; the test path and the sequencer are idle
+   * - Screen
+     - 0
+     - 1
+     - amplifier, detector and replica, comparator and sequencer
+   * - Power-down
+     - 1
+     - either
+     - nothing; the gates of M1 and M2 are pulled to vssa, clk is gated at the first cell, and the
+       sequencer is held in reset
+
+The active power at tt is under 10 mW, and the power-down current at ff_hot (1.98 V, 85 C) is about 0.03 uA
+with clk running at 100 MHz and test_en high or low (table below).
+
+Sequences
+---------
+
+Wake-up. After pdn falls, wait at least 10 us before the first screen or before relying on the gain. The gate
+of M1 charges the board's DC block through the 43 kohm gate-bias resistor, and the bias loop starts from
+zero. The bias settles within 0.5 mV in 4.7 us at the slowest corner (ss_cold), and a screen started 10 us
+after pdn falls gave the right pass bit at every corner (doc/runs/wake_chip.md).
+
+Screen. The tester:
+
+1. holds vref_cm at 0.5 V, vref_lo at vref_cm + 76.26 mV and vref_hi at vref_cm + 148.76 mV (the committed
+   references of bench/refs.inc, the same at every corner, each fed through 1 kohm in the testbench),
+2. lowers pdn, raises test_en and waits 10 us (test_en may also rise before pdn falls, at no cost in
+   power-down),
+3. applies -27 dBm at 2.44 GHz at rfin, releases rst_n and runs clk,
+4. raises start, and reads pass when done rises.
+
+Counting rising clock edges from the rising edge of start, det_clear falls at edge 3, the five strobes against
+vref_lo rise at edges 15 to 23, ref_sel rises at edge 24, the five strobes against vref_hi rise at edges 26
+to 34, and done rises with pass at edge 35. At 100 MHz done comes 340 to 350 ns after start. The pass bit
+is the majority of three of five votes at each edge: above the low edge and below the high edge. A start
+while a screen runs is ignored, and test_en falling returns the sequencer to idle with done low.
+
+With the output 3 dB either side of each window edge (-18, -14, -12 and -8 dBm at rfout), the pass bit was
+right at every corner, and at ss_cold, ff_hot and ss_hot with ten mismatch samples each.
+
+Electrical characteristics
+--------------------------
+
+.. include:: runs/datasheet_table.rst
+
+.. figure:: img/corners_receive.png
+
+   S21, S11 and NF from 2.3 to 2.6 GHz at the five corners, with the band shaded and the specification's
+   limits in red.
+
+.. figure:: img/corners_mu.png
+
+   Edwards-Sinsky mu from 0.1 to 10 GHz at the five corners. It stays above 1 at every frequency, and its
+   least value, 1.0017, lies at 0.1 GHz, where the amplifier's reverse isolation is highest.
+
+.. figure:: img/screen_transfer.png
+
+   The screen's transfer: vdet - vrep at the first strobe against the output level, from the model bench's
+   detector sweep on the transistors (dots) and from the model at the same corner's fit (lines), with the
+   two committed references (dashed) and the window edges at -15 and -11 dBm (dotted).
+
+.. figure:: img/core.png
+
+   The drawn core (bagwick_core, 1.21e5 um2), from ``make layout-plot``.
+
+Touchstone files of the receive path at every corner are written by ``make touchstone`` into
+build/touchstone/ (bagwick_tt.s2p and so on, 0.1 to 10 GHz, 50 ohm). They are not committed.
+
+Crossings of process and passives
+---------------------------------
+
+The corners of the sign-off pair slow devices with high resistors and capacitors and fast devices with low
+ones. ``make crossings`` runs the S-parameter, noise and chip benches (the inner screen points, -14 and
+-12 dBm of output) where each process meets the other end of the passives' spread, and at ff_hot at the low
+supply, on the extracted core. Its record, failures included, is doc/runs/crossings.md.
+
+.. list-table:: Crossings, from doc/runs/crossings.md (``make crossings`` in the working tree of this release, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature
+     - Resistors and capacitors
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+     - mu
+     - Margin at -14 dBm (mV)
+     - Margin at -12 dBm (mV)
+     - Output read with the tester at -27 dBm (dBm)
+   * - ss_hot_passives_low
+     - ss, 1.62 V, 85 C
+     - low
+     - 14.70
+     - -19.45
+     - 1.66
+     - 1.0018
+     - 7.4
+     - 28.5
+     - -12.48
+   * - ss_cold_passives_low
+     - ss, 1.62 V, -20 C
+     - low
+     - 14.87
+     - -20.69
+     - 1.17
+     - 1.0018
+     - 17.7
+     - 17.2
+     - -12.34
+   * - ff_hot_passives_high
+     - ff, 1.98 V, 85 C
+     - high
+     - 13.32
+     - -17.71
+     - 1.68
+     - 1.0017
+     - 6.3
+     - 30.3
+     - -14.44
+   * - ff_cold_passives_high
+     - ff, 1.98 V, -20 C
+     - high
+     - 13.98
+     - -19.78
+     - 1.12
+     - 1.0017
+     - 17.4
+     - 17.2
+     - -13.93
+   * - ff_hot_low_supply
+     - ff, 1.62 V, 85 C
+     - low
+     - 14.43
+     - -16.39
+     - 1.53
+     - 1.0017
+     - 8.4
+     - 27.8
+     - -12.82
+
+The margins are read at the third strobe of the edge that decides the point: above vref_lo at -14 dBm and
+below vref_hi at -12 dBm. Every pass bit was right and every row of the specification held, with the screen's
+points run without mismatch. The thinnest case is the screen of a good part at ff_hot with high passives.
+There the gain falls to 13.3 dB with the poly resistors at their high end, the detector's tap reads the
+output 0.75 dB lower still, and with the tester at -27 dBm the hold sat only 0.28 mV above vref_lo at the
+third strobe, about 0.02 dB at 13 mV a dB. A slightly weaker part would fail the screen at that crossing
+although its S21 meets the specification by more than a dB, so parts from a lot at the fast, high-resistance
+end of the spread can be rejected for gain they have.
+
+Linearity
+---------
+
+IIP3 is the model's figure, from the cubic term fitted to a single-tone sweep of the transistors (see
+doc/model.rst). ``make two-tone`` checks it at tt with two tones 10 MHz apart on the extracted core.
+
+.. list-table:: Two tones at tt, from doc/runs/two_tone.md (``make two-tone`` in the working tree of this release, extracted core)
+   :header-rows: 1
+
+   * - Level a tone (dBm)
+     - Output a tone (dBm)
+     - IM3 (dBc)
+     - IIP3, two tones (dBm)
+     - IIP3, cubic fit (dBm)
+   * - -30
+     - -15.61
+     - -62.1
+     - 1.04
+     - -0.56
+   * - -25
+     - -10.65
+     - -47.5
+     - -1.27
+     - -0.56
+
+The two-tone IIP3 falls by 2.3 dB from -30 to -25 dBm a tone, as the fifth-order terms that the cubic fit
+leaves out begin to count, and the fit's figure lies between the two. Against the specification's -12 dBm
+every one of them leaves 10 dB or more.
+
+Notes on the figures
+--------------------
+
+- ngspice has no periodic noise analysis, so NF is the small-signal .noise of the amplifier in receive mode.
+  The test path's noise was not simulated. The comparator's own noise is an estimate that the design takes
+  from the model's parameter, zero in the sign-off runs.
+- The extraction holds devices and wiring capacitance, not wiring resistance. M1's gate resistance is the one
+  resistance added, computed from the drawn fingers. Ls, Ld and Lg are lumped models with their Q at
+  2.44 GHz, and the board has 150 fF at each pad, 1 nH in vdda and 0.2 nH in the RF ground.
+- Mismatch runs hold ten fixed seeds at three corners. The sign-off holds every figure at the five corners of
+  the specification. The crossings above are records and gate nothing.

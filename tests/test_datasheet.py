@@ -1,0 +1,69 @@
+import pytest
+
+from bagwick import datasheet, records
+
+
+@pytest.mark.parametrize("values", [[13.4, 14.9], [14.9, 13.4]])
+def test_worst_of_a_minimum_is_the_least(values):
+    assert datasheet.worst({"name": "s21", "min": 12}, values) == 13.4
+
+
+@pytest.mark.parametrize("values", [[-16.9, -19.0], [-19.0, -16.9]])
+def test_worst_of_a_maximum_is_the_greatest(values):
+    assert datasheet.worst({"name": "s11", "max": -7}, values) == -16.9
+
+
+def test_values_by_row_and_corner(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec/values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "window,tt out_dbm=-18.0,0.0,,configured\n"
+        "window,tt out_dbm=-12.0,1.0,,configured\n"
+        "s21,ss_hot,13.35,dB,configured\n")
+    values = datasheet.read_values(tmp_path)
+    assert values["window"]["tt"] == [0.0, 1.0]
+    assert values["s21"]["ss_hot"] == [13.35]
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec/values.csv").write_text("row,where,value,unit,netlist\ns21,tt,high,dB,configured\n")
+    with pytest.raises(datasheet.DatasheetError, match="without a number"):
+        datasheet.read_values(tmp_path)
+    (tmp_path / "spec/values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(datasheet.DatasheetError, match="no values"):
+        datasheet.read_values(tmp_path)
+
+
+def test_model_figures_must_all_be_printed(tmp_path):
+    folder = tmp_path / "spec/model/tt"
+    folder.mkdir(parents=True)
+    lines = [f"{name} = 1.5" for name in datasheet.MODEL_FIGURES]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    assert datasheet.model_figures(tmp_path, "tt")["s21_error_db"] == 1.5
+    (folder / "command.log").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks"):
+        datasheet.model_figures(tmp_path, "tt")
+    (folder / "command.log").write_text("\n".join(lines + ["a1 = high"]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a figure"):
+        datasheet.model_figures(tmp_path, "tt")
+
+
+def test_limit_words():
+    assert datasheet.limit_text({"min": 12, "unit": "dB"}) == "at least 12 dB"
+    assert datasheet.limit_text({"max": 0}) == "at most 0"
+
+
+def test_two_tone_record_names_a_failed_run(tmp_path):
+    run = tmp_path / "two_tone/spec/two_tone/tt_tone_dbm_-30.0"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("tone_dbm = -30\noutput_dbm = -15.6\nim3_dbc = -62.1\niip3_two_tone_dbm = 1.04\n")
+    (tmp_path / "model_tt/spec").mkdir(parents=True)
+    (tmp_path / "model_tt/spec/values.csv").write_text("row,where,value,unit,netlist\niip3,tt,-0.56,dBm,configured\n")
+    out = tmp_path / "two_tone.md"
+    records.two_tone(tmp_path, out)
+    text = out.read_text()
+    assert "| -30.0 | -15.60 | -62.1 | 1.04 | -0.56 | +1.60 |" in text
+    assert "| -25.0 | failed:" in text

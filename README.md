@@ -22,8 +22,9 @@ at each edge of the 12 to 16 dB window into one pass bit.
 
 In receive mode pdn and test_en are low. For a screen the tester applies -27 dBm at rfin, sets test_en, waits,
 and pulses start. The wait must be at least 10 us after pdn falls, because the gate of M1 charges the board's DC
-block through the 43 kohm bias resistor and the bias loop starts from zero. The screen then takes 34 clock cycles
-(340 ns at 100 MHz) until done rises, with pass set when the gain lies inside the 12 to 16 dB window.
+block through the 43 kohm bias resistor and the bias loop starts from zero. done then rises on the 35th rising clock
+edge after start rises (340 to 350 ns at 100 MHz), with pass set when the gain lies inside the 12 to 16 dB window.
+The datasheet (doc/datasheet.rst) gives the sequences and every figure per corner.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -93,11 +94,23 @@ Two commands do everything:
 | `make` | installs the Python packages, builds the sequencer's views, draws the core and runs the whole macro at tt |
 | `make test` | runs the Python tests, then `signoff run` on signoff/bagwick_core.toml and on signoff/bagwick.toml |
 
-Other targets: `make layout` draws the core into build/layout/ (seconds), `make layout-plot` remakes
-doc/img/core.png, `make refs` remakes the tester references, `make wake` runs the wake-up screen at every corner
-into doc/runs/wake_chip.md, and `make sizing` runs the kriging sweep of the amplifier (seven minutes on six cores
-here, see doc/sizing.rst). The machine needs ngspice 45, Icarus Verilog, Yosys, KLayout, Magic, Netgen and the
-SKY130 kit under `$PDK_ROOT`; `.ci/run` shows the whole installation.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout`, `make layout-plot` | draws the core into build/layout/ (seconds); remakes doc/img/core.png |
+| `make refs` | searches the tester references again on the extracted core at tt into bench/refs.inc |
+| `make wake` | the wake-up screen at every corner, into doc/runs/wake_chip.md |
+| `make crossings` | sparam, noise and the inner screen points where process meets the other end of the passives' spread, into doc/runs/crossings.md |
+| `make two-tone` | a two-tone IIP3 at tt beside the model's cubic fit, into doc/runs/two_tone.md |
+| `make touchstone` | Touchstone files of the receive path at every corner, into build/touchstone/ |
+| `make datasheet RUN="..."` | the datasheet's plots and table from the run folder of a finished `signoff run` |
+| `make flow` | the sequencer through the kit's OpenROAD flow into build/flow/ (doc/flow.rst) |
+| `make sequencer-bench` | the sequencer's Icarus testbenches into build/sequencer_bench/ (doc/sequencer.rst) |
+| `make sizing` | the kriging sweep of the amplifier (seven minutes on six cores here, doc/sizing.rst) |
+
+The machine needs ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, KLayout,
+Magic, Netgen and the SKY130 kit under `$PDK_ROOT`; `.ci/run` shows the whole installation.
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed, with their reason, in
@@ -110,8 +123,10 @@ only `SIGNOFF PASS` is signed off. Rows that are not met yet are listed, with th
 | spice/ | one hand-written subcircuit per block: lna, bias, detector, refmux, comparator, inductor, the core and the macro |
 | layout/ | the klayout.db scripts that draw the core, one per block, the top level and the plot (see doc/layout.rst) |
 | rtl/ | the sequencer in SystemVerilog and its build rules |
-| bench/ | the board, the benches that signoff runs, and block testbenches in bench/blocks/ |
-| bagwick/ | Python: kriging, particle swarm, the sizing sweep, the tester references and the benches' measurements |
+| model/ | the real-number model of the macro in SystemVerilog (doc/model.rst) |
+| flow/ | the sequencer's configuration and constraints for the kit's OpenROAD flow |
+| bench/ | the board, the benches that signoff runs, the Icarus testbenches, the records' configuration (records.toml) and block testbenches in bench/blocks/ |
+| bagwick/ | Python: kriging, particle swarm, the sizing sweep, the tester references, the model's fit, the flow script, the datasheet's plots and the benches' measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the sizing record, the test path, the drawn core, runs recorded by make targets and the design failures |
+| doc/ | the datasheet, the design review, the sizing record, the test path, the drawn core, the model, the sequencer and its flow, the bias loop, runs recorded by make targets and the design failures |
 | tests/ | Python tests; tests/cases/ holds inputs that the project wrote, tests/faults/ the planted faults' patches |
