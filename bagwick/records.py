@@ -1,7 +1,9 @@
 """Writes the records of make two-tone and make crossings from their signoff sim folders.
 
-    python3 -m bagwick.records two-tone build/signoff/records doc/runs/two_tone.md
-    python3 -m bagwick.records crossings build/signoff/records/crossings doc/runs/crossings.md
+    python3 -m bagwick.records two-tone build/signoff/records doc/runs/two_tone.md COMMIT
+    python3 -m bagwick.records crossings build/signoff/records/crossings doc/runs/crossings.md COMMIT
+
+COMMIT names the tree that the sims ran on (make takes `git describe --always --dirty` before they start).
 """
 
 import csv
@@ -52,7 +54,7 @@ def failure(folder):
     return "the run left no figures and no error line"
 
 
-def two_tone(folder, out):
+def two_tone(folder, out, commit):
     folder = Path(folder)
     fit = row_value(folder / "model_tt", "iip3", "tt")
     lines = [
@@ -60,7 +62,8 @@ def two_tone(folder, out):
         "",
         "Written by `make two-tone` from `signoff sim bench/records.toml two_tone --corner tt --at tone_dbm=-30,-25`",
         "(two tones 10 MHz apart at 2.435 and 2.445 GHz, each at the level given, on the extracted core) and",
-        "`signoff sim bench/records.toml model --corner tt` for the cubic fit of the single-tone sweep.",
+        "`signoff sim bench/records.toml model --corner tt` for the cubic fit of the single-tone sweep,",
+        f"run on commit {commit}.",
         "",
         "| Tone level (dBm) | Output a tone (dBm) | IM3 (dBc) | IIP3, two tones (dBm) | IIP3, cubic fit (dBm) | Difference (dB) |",
         "|---|---|---|---|---|---|",
@@ -78,7 +81,7 @@ def two_tone(folder, out):
     Path(out).write_text("\n".join(lines + [""]))
 
 
-def crossings(folder, out):
+def crossings(folder, out, commit):
     folder = Path(folder)
     lines = [
         "# Crossings of process with the other ends of resistor and capacitor spread",
@@ -86,7 +89,7 @@ def crossings(folder, out):
         "Written by `make crossings` from `signoff sim bench/records.toml` of the benches sparam, noise and chip",
         "(the inner test points, -14 and -12 dBm of output) at the crossing corners of bench/records.toml, on the",
         "extracted core. Each table is the sim's own spec/table.md, and every row of the sign-off is judged at",
-        "these corners too, so a row that fails here is listed as failed.",
+        f"these corners too, so a row that fails here is listed as failed. Run on commit {commit}.",
         "",
     ]
     for bench in CROSSING_BENCHES:
@@ -104,10 +107,10 @@ def crossings(folder, out):
 
 def main(arguments):
     writers = {"two-tone": two_tone, "crossings": crossings}
-    if len(arguments) != 3 or arguments[0] not in writers:
-        print("usage: python3 -m bagwick.records {two-tone,crossings} FOLDER OUT", file=sys.stderr)
+    if len(arguments) != 4 or arguments[0] not in writers or not arguments[3].strip():
+        print("usage: python3 -m bagwick.records {two-tone,crossings} FOLDER OUT COMMIT", file=sys.stderr)
         return 2
-    writers[arguments[0]](arguments[1], arguments[2])
+    writers[arguments[0]](arguments[1], arguments[2], arguments[3])
     return 0
 
 

@@ -5,6 +5,10 @@ RECORDS := bench/records.toml
 CROSSINGS := ss_hot_passives_low,ss_cold_passives_low,ff_hot_passives_high,ff_cold_passives_high,ff_hot_low_supply
 CORNER_LIST := tt,ss_hot,ss_cold,ff_hot,ff_cold
 RECORDS_RUN := build/signoff/records
+# the tree the sims run on, taken when make starts; -dirty marks uncommitted changes
+ifndef COMMIT
+COMMIT := $(shell git describe --always --dirty)
+endif
 
 .PHONY: two-tone crossings touchstone datasheet
 
@@ -14,7 +18,7 @@ two-tone: build
 	-signoff sim $(RECORDS) two_tone --corner tt --at tone_dbm=-30,-25 --out $(RECORDS_RUN)/two_tone -j 2
 	-signoff sim $(RECORDS) model --corner tt --out $(RECORDS_RUN)/model_tt
 	mkdir -p doc/runs
-	$(PYTHON) -m bagwick.records two-tone $(RECORDS_RUN) doc/runs/two_tone.md
+	$(PYTHON) -m bagwick.records two-tone $(RECORDS_RUN) doc/runs/two_tone.md "$(COMMIT)"
 
 # sparam, noise and the inner screen points where process meets the other end of the passives' spread
 crossings: build
@@ -23,7 +27,7 @@ crossings: build
 	-signoff sim $(RECORDS) noise --corner $(CROSSINGS) --out $(RECORDS_RUN)/crossings/noise -j $(JOBS)
 	-signoff sim $(RECORDS) chip --corner $(CROSSINGS) --at out_dbm=-14,-12 --samples 0 --out $(RECORDS_RUN)/crossings/chip -j $(JOBS)
 	mkdir -p doc/runs
-	$(PYTHON) -m bagwick.records crossings $(RECORDS_RUN)/crossings doc/runs/crossings.md
+	$(PYTHON) -m bagwick.records crossings $(RECORDS_RUN)/crossings doc/runs/crossings.md "$(COMMIT)"
 
 # Touchstone files of the receive path at every corner, into build/touchstone/
 touchstone: build

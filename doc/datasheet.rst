@@ -89,8 +89,9 @@ Sequences
 
 Wake-up. After pdn falls, wait at least 10 us before the first screen or before relying on the gain. The gate
 of M1 charges the board's DC block through the 43 kohm gate-bias resistor, and the bias loop starts from
-zero. The bias settles within 0.5 mV in 4.7 us at the slowest corner (ss_cold), and a screen started 10 us
-after pdn falls gave the right pass bit at every corner (doc/runs/wake_chip.md).
+zero. The bias settled within 0.5 mV in 4.7 us at the slowest corner (ss_cold) in the CI run of commit
+ba04a72, and a screen started 10 us after pdn falls gave the right pass bit at every corner
+(doc/runs/wake_chip.md, recorded by ``make wake`` and committed with 45b90ed).
 
 Screen. The tester:
 
@@ -123,7 +124,8 @@ Electrical characteristics
 .. figure:: img/corners_mu.png
 
    Edwards-Sinsky mu from 0.1 to 10 GHz at the five corners. It stays above 1 at every frequency, and its
-   least value, 1.0017, lies at 0.1 GHz, where the amplifier's reverse isolation is highest.
+   least value, 1.0017 at tt, lies at 0.1 GHz, where both ports reflect nearly all (at tt |S11| is 0.997 and
+   |S22| 0.998 there, read from the sparam bench's Touchstone file), so mu tends to 1 from above.
 
 .. figure:: img/screen_transfer.png
 
@@ -133,7 +135,8 @@ Electrical characteristics
 
 .. figure:: img/core.png
 
-   The drawn core (bagwick_core, 1.21e5 um2), from ``make layout-plot``.
+   The drawn core (bagwick_core, 1.21e5 um2 in the core sign-off of the CI run of commit ba04a72), from
+   ``make layout-plot``.
 
 Touchstone files of the receive path at every corner are written by ``make touchstone`` into
 build/touchstone/ (bagwick_tt.s2p and so on, 0.1 to 10 GHz, 50 ohm). They are not committed.
@@ -146,7 +149,7 @@ ones. ``make crossings`` runs the S-parameter, noise and chip benches (the inner
 -12 dBm of output) where each process meets the other end of the passives' spread, and at ff_hot at the low
 supply, on the extracted core. Its record, failures included, is doc/runs/crossings.md.
 
-.. list-table:: Crossings, from doc/runs/crossings.md (``make crossings`` in the working tree of this release, extracted core)
+.. list-table:: Crossings, from doc/runs/crossings.md (``make crossings`` run on commit ba04a72, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -225,7 +228,7 @@ Linearity
 IIP3 is the model's figure, from the cubic term fitted to a single-tone sweep of the transistors (see
 doc/model.rst). ``make two-tone`` checks it at tt with two tones 10 MHz apart on the extracted core.
 
-.. list-table:: Two tones at tt, from doc/runs/two_tone.md (``make two-tone`` in the working tree of this release, extracted core)
+.. list-table:: Two tones at tt, from doc/runs/two_tone.md (``make two-tone`` run on commit ba04a72, extracted core)
    :header-rows: 1
 
    * - Level a tone (dBm)
@@ -252,10 +255,14 @@ Notes on the figures
 --------------------
 
 - ngspice has no periodic noise analysis, so NF is the small-signal .noise of the amplifier in receive mode.
-  The test path's noise was not simulated. The comparator's own noise is an estimate that the design takes
-  from the model's parameter, zero in the sign-off runs.
+  The test path's noise was not simulated on the transistors. The model carries the comparator's noise as a
+  parameter (COMPARATOR_NOISE_V, zero by default); the sequencer's bench runs one part with 18 mV rms of it
+  to show that the five-vote majority outvotes it (doc/sequencer.rst).
 - The extraction holds devices and wiring capacitance, not wiring resistance. M1's gate resistance is the one
   resistance added, computed from the drawn fingers. Ls, Ld and Lg are lumped models with their Q at
   2.44 GHz, and the board has 150 fF at each pad, 1 nH in vdda and 0.2 nH in the RF ground.
 - Mismatch runs hold ten fixed seeds at three corners. The sign-off holds every figure at the five corners of
   the specification. The crossings above are records and gate nothing.
+- The core's DRC ran the kit's rules without the antenna rules and without metal density, which signoff runs
+  only on finished tiles. The chip that places the macro must check both with its own fill and pad diodes
+  (doc/layout.rst).

@@ -91,3 +91,9 @@ bench ran (its run.sp in the run folder), every kit device lies inside the extra
 outside it are ideal ones: the board, M1's series gate resistor from ``build/layout/gate_resistance.inc`` and
 the inductor models Ls and Ld, which the plan keeps off the core. Dropping the block subcircuits that
 ``bench/cells.inc`` defines beside the core left the count at three. What the three are was not found.
+
+The same run also notes that its DRC ran no antenna rules and ran the density rules only on cells marked for
+them, and bagwick_core is not marked, being a macro and not a finished tile. So neither the antenna ratios nor
+the metal density of the core are checked, by signoff or by any check of the project's: the chip that places
+the macro must run both with its own fill and pad diodes. In the CI run of commit ba04a72 both notes were
+printed and DRC found no violation of the rules it ran.

@@ -236,9 +236,9 @@ mismatch samples at ss_hot at their first step, on the digital supply's current,
 ran them; abstol=1e-11 runs all of them. The wake-up screen keeps trtol at 1, because after its 10 us wait
 the solver alone sets its step.
 
-In the CI run of commit 45b90ed the operating point of the six ff_hot chip runs without mismatch failed gmin
-and source stepping and was found by ngspice's transient op, which signoff notes. The initial solution of the
--13 dBm run (its run.log) has the comparator's output latch, two cross-coupled NOR gates, resolved with state
+In the CI runs of commits 45b90ed and ba04a72 the operating point of the six ff_hot chip runs without mismatch
+failed gmin and source stepping and was found by ngspice's transient op, which signoff notes. In both runs the
+initial solution of the -13 dBm run (its run.log) has the comparator's output latch, two cross-coupled NOR gates, resolved with state
 at 1.976 V and state_b at 0 V, and no node near a metastable level. Such a latch has two stable points and, with
 no mismatch, no reason to take either, which is the likely cause; the samples with mismatch converged by gmin
 stepping. The first strobe overwrites that state, and every row of those runs was met.

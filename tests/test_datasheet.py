@@ -63,7 +63,8 @@ def test_two_tone_record_names_a_failed_run(tmp_path):
     (tmp_path / "model_tt/spec").mkdir(parents=True)
     (tmp_path / "model_tt/spec/values.csv").write_text("row,where,value,unit,netlist\niip3,tt,-0.56,dBm,configured\n")
     out = tmp_path / "two_tone.md"
-    records.two_tone(tmp_path, out)
+    records.two_tone(tmp_path, out, "abc1234")
     text = out.read_text()
     assert "| -30.0 | -15.60 | -62.1 | 1.04 | -0.56 | +1.60 |" in text
     assert "| -25.0 | failed:" in text
+    assert "run on commit abc1234." in text

@@ -43,22 +43,23 @@ corner. The refs row of the sign-off reruns the search and holds the committed v
 
 ## Results
 
-Figures from `.ci/run` in a fresh clone of commit 45b90ed, which ran `signoff run signoff/bagwick_core.toml`
-(SIGNOFF PASS) and `signoff run signoff/bagwick.toml` (SIGNOFF OPEN, on the rows listed below) at the five
-corners of the specification (tt; ss and ff at 1.62 and 1.98 V, -20 and 85 C). Every bench simulates the drawn
-core as Magic extracts it from `build/layout/bagwick_core.gds` (devices and wiring capacitance), with M1's gate
-resistance computed from the drawing, and the kit's standard cells of the sequencer extracted from the kit's
-layout. The whole CI run took 21 min 14 s on 8 cores.
+Figures from `.ci/run` in a fresh clone of commit ba04a72, which ran `signoff run signoff/bagwick_core.toml`
+(SIGNOFF PASS) and `signoff run signoff/bagwick.toml` (SIGNOFF PASS) at the five corners of the specification
+(tt; ss and ff at 1.62 and 1.98 V, -20 and 85 C). Every bench simulates the drawn core as Magic extracts it
+from `build/layout/bagwick_core.gds` (devices and wiring capacitance), with M1's gate resistance computed from
+the drawing, and the kit's standard cells of the sequencer extracted from the kit's layout. The whole CI run
+took 23 min 24 s on 8 cores. The datasheet (doc/datasheet.rst) holds every figure of the same run per corner.
 
 | Row | Specification | Worst | Where |
 |---|---|---|---|
 | S21 at 2.44 GHz | at least 12 dB | 13.35 dB (up to 15.28) | ss_hot |
 | NF, 2.40 to 2.48 GHz | at most 4.5 dB | 1.94 dB | ss_hot |
 | S11, 2.40 to 2.48 GHz | at most -7 dB | -16.93 dB | ff_hot |
-| IIP3, cubic fit of a single-tone sweep | at least -12 dBm | -1.66 dBm | ff_cold |
+| IIP3, model with its cubic term fitted to a single-tone sweep | at least -12 dBm | -1.66 dBm | ff_cold |
 | mu, 0.1 to 10 GHz | above 1 | 1.0017 | at 0.1 GHz, every corner |
 | active power | at most 12 mW at tt | 9.68 mW | tt |
 | power-down current, clk at 100 MHz, test_en low and high | at most 1 uA at ff_hot | 0.033 uA | ff_hot |
+| model's S21 against the transistors' | at most 0.5 dB | 0.040 dB | ff_hot |
 | pass bit at -13 dBm of output | 1 | 1 | every corner |
 | wrong pass bits at -18, -14, -12 and -8 dBm | 0 | 0 | every corner |
 | the same with mismatch, 10 samples | 0 | 0 | ss_cold and ff_hot |
@@ -67,21 +68,33 @@ layout. The whole CI run took 21 min 14 s on 8 cores.
 | wrong pass bits at -18 dBm with the hold node left at its -8 dBm level | 0 | 0 | every corner |
 | wrong pass bits of a screen started 10 us after pdn falls | 0 | 0 | ss_cold (every corner in doc/runs/wake_chip.md) |
 | drift of the committed tester references from a fresh search | at most 1 mV | 0 mV | tt |
+| sequencer's self-checking bench around the model, failed checks | 0 | 0 | run once in Icarus |
+| sequencer's outputs unknown after reset | 0 | 0 | run once in Icarus |
+| sequencer's setup and hold slack, 5% derate | at least 0 ns | 5.215 and 0.202 ns | the flow's slow and fast corners |
+| sequencer's violations after detailed routing | 0 | 0 | the flow |
 | vbias overshoot after a current step | at most 10% | 0% | every corner |
+| bias loop's phase margin | at least 45 deg | 88.5 deg | ff_cold |
 | bias settled after pdn falls | at most 10 us | 4.72 us | ss_cold |
 | NF, stretch | at most 3 dB at tt | 1.39 dB | tt |
 | IIP3, stretch | at least -8 dBm at tt | -0.56 dBm | tt |
 | S21 of the core's own sign-off | at least 12 dB | 13.35 dB | ss_hot |
 
-The core's own sign-off found zero DRC errors in KLayout's and Magic's decks, an LVS match and its planted layout
-fault. The macro's two planted circuit faults were caught. The drawn core is 1.21e5 um2 (figure of the same run).
+The core's own sign-off found zero DRC errors in KLayout's and Magic's decks, an LVS match (206 devices and 15
+ports) and its planted layout fault. signoff notes that it ran no antenna rules and ran density rules only on
+cells marked for them, which the core is not, so neither is checked. The macro's four planted faults were
+caught: the inductor's loss and the degeneration inductor in pH by the S21 and S11 rows, the sequencer's swapped
+pins by the power-down current, and the votes left uncleared by the sequencer's bench (89 failed checks). The
+drawn core is 1.21e5 um2 (figure of the same run). `signoff/pending` holds no row.
 
-The real-number model, the sequencer's own bench and flow, the logic fault, the two-tone check, the crossings
-and the datasheet are not built yet. Their rows stand in `signoff/pending`, so the macro's verdict is SIGNOFF
-OPEN. The plots below are the receive path at tt from the same run's sparam and noise benches (made by
-`python3 -m bagwick.plots`) and the drawn core (made by `make layout-plot`).
+Records made by make targets run on commit ba04a72, not by CI: the two-tone IIP3 at tt
+(doc/runs/two_tone.md, 1.04 dBm at -30 dBm a tone and -1.27 dBm at -25 dBm, beside the fit's -0.56 dBm), the
+crossings of process and passives (doc/runs/crossings.md, every row met, the least screen margin 0.28 mV at
+ff_hot with high passives) and the wake-up screen at every corner (doc/runs/wake_chip.md, recorded and committed with 45b90ed).
+The plots are from the same CI run (made by `make datasheet`) and the drawn core (made by `make layout-plot`).
 
-![S-parameters, NF and mu at tt](doc/img/receive_tt.png)
+![S21, S11 and NF over the corners](doc/img/corners_receive.png)
+
+![the screen's transfer](doc/img/screen_transfer.png)
 
 ![the drawn core](doc/img/core.png)
 

@@ -3,7 +3,7 @@
 Written by `make crossings` from `signoff sim bench/records.toml` of the benches sparam, noise and chip
 (the inner test points, -14 and -12 dBm of output) at the crossing corners of bench/records.toml, on the
 extracted core. Each table is the sim's own spec/table.md, and every row of the sign-off is judged at
-these corners too, so a row that fails here is listed as failed.
+these corners too, so a row that fails here is listed as failed. Run on commit ba04a72 with uncommitted changes to documents, the datasheet and record scripts only.
 
 ## sparam
 
