@@ -245,8 +245,9 @@ Model's edges against the references
    bench's level at the same output (that run is not kept). The model's window sat 0.25 to 0.5 dB off the
    committed references. The chip bench's tester levels the output while
    det_clear is still high, before the detector loads the tank. The sweep now holds det_clear high for 30 ns,
-   takes the output then, and reads the hold 120 ns after the release, and the model reads 76.6 and 148.1 mV
-   at the two edges against 76.26 and 148.76 mV.
+   takes the output then, and reads the hold 120 ns after the release. In the CI run of commit ba04a72 the
+   model at tt reads 76.5 and 148.0 mV at the two edges (its model_tones.txt, interpolated at the test-mode
+   output of -15 and -11 dBm) against the references' 76.26 and 148.76 mV.
 
 Hold time constant at ss_hot
    The first estimate of the hold's time constant took the reading at 120 ns as settled. At ss_hot the hold

@@ -52,17 +52,18 @@ corner through the netlist that signoff gives it, in two decks:
   100 MHz) after the release. The ratio of the two readings gives the time constant, and T and S are the
   least-squares fit of the equation above to the settled levels.
 
-The bench writes model_parameters.txt into its run folder, compiles the model and bench/model_tb.sv with
-those parameters in Icarus, and runs tones from -45 to -10 dBm in receive and test mode. It prints
+The bench writes model_parameters.sv (defparams on the testbench's model) into its run folder, compiles the
+model and bench/model_tb.sv with those parameters in Icarus, and runs tones from -45 to -10 dBm in receive and test mode. It prints
 s21_error_db, the model's S21 at -45 dBm against the transistors' S21 at 2.44 GHz (row model_s21, at most
 0.5 dB at every corner), iip3_dbm from the fit (rows iip3 and iip3_stretch), and detector_error_mv, the
 largest difference of the model's reading from the transistors' at the sweep's levels. Nothing is kept
 between runs. The fitting code is bagwick/model_fit.py, with its tests in tests/test_model_fit.py.
 
 The parameters' defaults in the model are the fit at tt on the extracted core (``signoff sim
-signoff/bagwick.toml model --corner tt``), and the sequencer's testbench uses them. With them the model reads
-76.6 mV at -15 dBm of output and 148.1 mV at -11 dBm, against the committed references of 76.26 and
-148.76 mV, so the model's window edges lie within 0.05 dB of the transistors'. The fit at every corner of
+signoff/bagwick.toml model --corner tt``), and the sequencer's testbench uses them. In the CI run of commit
+ba04a72 the tt fit, the same as the defaults, reads 76.5 mV at -15 dBm of output and 148.0 mV at -11 dBm (its
+model_tones.txt at the test-mode output), against the committed references of 76.26 and 148.76 mV, so the
+model's window edges lie within 0.05 dB of the transistors'. The fit at every corner of
 the sign-off run is in the datasheet.
 
 The model follows its corner's transistors, so a slip in the circuit moves it too. With the planted fault
