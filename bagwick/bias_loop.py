@@ -4,7 +4,6 @@ Run by signoff as a command bench. The step goes on the core's own net, in signo
 (schematic or extracted), so the loop is judged with the core as drawn. Prints overshoot_pct and step_mv.
 """
 
-import os
 import sys
 
 from . import ngspice
@@ -42,10 +41,7 @@ def main():
         print(f"bagwick.bias_loop: {error}", file=sys.stderr)
         return 1
     (folder / "cells.spice").write_text(cells)
-    lines = [f"* bias loop bench, {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}", f".include {header}",
-             f".include {folder / 'cells.spice'}"]
-    lines += [ngspice.deck_body(ngspice.ROOT / part) for part in PARTS]
-    (folder / "run.sp").write_text("\n".join(lines + [CONTROL, ".end", ""]))
+    ngspice.write_command_deck(folder, "bias loop bench", header, folder / "cells.spice", PARTS, CONTROL)
     try:
         log = ngspice.run(folder)
     except RuntimeError as error:

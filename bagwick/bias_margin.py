@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import os
 import re
 import sys
 
@@ -179,11 +178,8 @@ def main():
         return 1
     (folder / "cells.spice").write_text(f"* {CORE} with the bias loop broken at {' '.join(moved)}\n{cells}")
 
-    lines = [f"* bias loop gain bench, {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}", f".include {header}",
-             f".include {folder / 'cells.spice'}"]
-    lines += [ngspice.deck_body(ngspice.ROOT / part) for part in PARTS]
     control = CONTROL.format(output=OUTPUT, sweep=SWEEP, data=folder / DATA)
-    (folder / "run.sp").write_text("\n".join(lines + [control, ".end", ""]))
+    ngspice.write_command_deck(folder, "bias loop gain bench", header, folder / "cells.spice", PARTS, control)
     try:
         ngspice.run(folder)
         frequency, v_load, i_probe = read_probe_runs(folder / DATA)

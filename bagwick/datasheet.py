@@ -157,6 +157,9 @@ def corner_files(folder, bench, name):
 def plot_receive(folder, run, out):
     sparams = corner_files(folder, "sparam", "sparam.s2p")
     noises = corner_files(folder, "noise", "noise.txt")
+    limits = {row["name"]: row.get("min", row.get("max")) for row in rows()}
+    if any(limits.get(name) is None for name in ("s21", "s11", "nf")):
+        raise DatasheetError("the sign-off's limits lack s21, s11 or nf")
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80)
     for corner in CORNERS:
         frequency, s = measure.read_touchstone(sparams[corner])
@@ -165,7 +168,8 @@ def plot_receive(folder, run, out):
         axes[0].plot(frequency[near] / 1e9, measure.db20(s[near, 1, 0]), label=corner)
         axes[1].plot(frequency[near] / 1e9, measure.db20(s[near, 0, 0]), label=corner)
         axes[2].plot(noise[:, 0] / 1e9, measure.noise_figure_db(noise[:, 0], noise[:, 1]), label=corner)
-    for axis, title, limit in zip(axes, ["S21 (dB)", "S11 (dB)", "NF (dB)"], [12, -7, 4.5]):
+    for axis, title, name in zip(axes, ["S21 (dB)", "S11 (dB)", "NF (dB)"], ["s21", "s11", "nf"]):
+        limit = limits[name]
         axis.axvspan(2.40, 2.48, color="0.92")
         axis.axhline(limit, color="r", linewidth=0.8)
         low, high = axis.get_ylim()
@@ -201,10 +205,6 @@ def plot_mu(folder, run, out):
     plt.close(figure)
 
 
-def output_dbm(amplitude):
-    return 10 * np.log10(np.asarray(amplitude, float) ** 2 / (2 * measure.Z0) / 1e-3)
-
-
 def plot_screen(folder, run, out):
     points = corner_files(folder, "model", "detector/detector_points.txt")
     tones = corner_files(folder, "model", "model/model_tones.txt")
@@ -213,8 +213,8 @@ def plot_screen(folder, run, out):
     for corner in CORNERS:
         transistors = measure.read_columns(points[corner], 4)
         model = measure.read_columns(tones[corner], 4)
-        line, = axis.plot(output_dbm(model[:, 2]), model[:, 3] * 1e3, linewidth=1, label=corner)
-        axis.plot(output_dbm(transistors[:, 1]), transistors[:, 2] * 1e3, "o", color=line.get_color(), markersize=3)
+        line, = axis.plot(measure.output_dbm(model[:, 2]), model[:, 3] * 1e3, linewidth=1, label=corner)
+        axis.plot(measure.output_dbm(transistors[:, 1]), transistors[:, 2] * 1e3, "o", color=line.get_color(), markersize=3)
     for edge, name in zip(EDGES_DBM, ["vref_lo_mv", "vref_hi_mv"]):
         axis.axvline(edge, color="0.5", linewidth=0.8, linestyle=":")
         axis.axhline(references[name], color="k", linewidth=0.8, linestyle="--")

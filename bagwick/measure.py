@@ -69,7 +69,7 @@ def _in_band(frequency, band):
     return chosen
 
 
-def _at(frequency, values, f0):
+def value_at(frequency, values, f0):
     if not frequency.min() <= f0 <= frequency.max():
         raise InputError(f"{f0 / 1e9:g} GHz lies outside the data")
     return np.interp(f0, frequency, values)
@@ -91,7 +91,7 @@ def sparam_figures(frequency, s):
     band = _in_band(frequency, BAND)
     wide = _in_band(frequency, STABILITY_BAND)
     return {
-        "s21_db": float(_at(frequency, db20(s[:, 1, 0]), F0)),
+        "s21_db": float(value_at(frequency, db20(s[:, 1, 0]), F0)),
         "s11_db": float(np.max(db20(s[band, 0, 0]))),
         "mu_min": float(np.min(mu(s[wide]))),
     }
@@ -137,6 +137,11 @@ def iip3_dbm(a1, a3, resistance=Z0):
 def available_dbm(amplitude, resistance=Z0):
     """Available power of a source of open-circuit amplitude A behind R: A^2 / 8R."""
     return 10 * np.log10(np.asarray(amplitude, float) ** 2 / (8 * resistance) / 1e-3)
+
+
+def output_dbm(amplitude, resistance=Z0):
+    """Power of a tone of amplitude A into the load R: A^2 / 2R."""
+    return 10 * np.log10(np.asarray(amplitude, float) ** 2 / (2 * resistance) / 1e-3)
 
 
 def tone_figures(table):

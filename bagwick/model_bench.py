@@ -18,11 +18,7 @@ MODEL = ["model/bagwick_model.sv", "bench/model_tb.sv"]
 
 
 def simulate(folder, header, netlist, parts, title):
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {title}, {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}", f".include {header}",
-             f".include {netlist}"]
-    lines += [ngspice.deck_body(ngspice.ROOT / part) for part in parts]
-    (folder / "run.sp").write_text("\n".join(lines + [".end", ""]))
+    ngspice.write_command_deck(folder, title, header, netlist, parts)
     ngspice.run(folder)
 
 
@@ -40,14 +36,13 @@ def fit(receive, detector):
     parameters = {
         "A1": a1,
         "A3": a3,
-        "NF_DB": float(np.interp(measure.F0, noise[:, 0], measure.noise_figure_db(noise[:, 0], noise[:, 1]))),
+        "NF_DB": float(measure.value_at(noise[:, 0], measure.noise_figure_db(noise[:, 0], noise[:, 1]), measure.F0)),
         "TEST_GAIN": model_fit.test_gain(points[:, 0], points[:, 1], a1),
         "DETECTOR_TAP": tap,
         "DETECTOR_SLOPE": slope,
         "DETECTOR_TAU_NS": tau * 1e9,
     }
-    s21_db = float(measure.db20(np.interp(measure.F0, frequency, s[:, 1, 0].real)
-                                + 1j * np.interp(measure.F0, frequency, s[:, 1, 0].imag)))
+    s21_db = float(measure.value_at(frequency, measure.db20(s[:, 1, 0]), measure.F0))
     return parameters, s21_db, points
 
 

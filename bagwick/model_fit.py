@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy import optimize, special
 
-from .measure import InputError, F0, Z0
+from .measure import InputError, F0, Z0, available_dbm, output_dbm
 
 # The clear falls at RELEASE_TIME, and the first strobe reads the detector the sequencer's SETTLE cycles at
 # 100 MHz later. The output is taken over whole periods ending at the release, before the detector loads the
@@ -32,21 +32,10 @@ def fundamental(time, values, frequency, stop, periods, harmonics=3):
     grid, because the solver's steps of a seventh of a period would lose 2% of the amplitude to linear
     interpolation.
     """
-    time, values = np.asarray(time, float), np.asarray(values, float)
-    start = stop - periods / frequency
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(np.asarray(time, float)) <= 0):
         raise InputError("the time axis must rise")
-    if time[0] > start or time[-1] < stop * (1 - 1e-9):
-        raise InputError(f"the record does not span {start * 1e9:.3g} to {stop * 1e9:.3g} ns")
-    chosen = (time >= start) & (time <= stop)
-    phase = 2 * np.pi * frequency * time[chosen]
-    columns = [np.ones_like(phase)]
-    for order in range(1, harmonics + 1):
-        columns += [np.cos(order * phase), np.sin(order * phase)]
-    if chosen.sum() < 4 * len(columns):
-        raise InputError("the record holds too few samples a period")
-    (_, in_phase, quadrature, *_), *_ = np.linalg.lstsq(np.column_stack(columns), values[chosen], rcond=None)
-    return float(np.hypot(in_phase, quadrature))
+    window = (stop - periods / frequency, stop)
+    return tone_amplitudes(time, values, [order * frequency for order in range(1, harmonics + 1)], window)[0]
 
 
 def detector_points(table):
@@ -160,7 +149,10 @@ TWO_TONE_WINDOW = (20e-9, 220e-9)
 
 
 def tone_amplitudes(time, values, frequencies, window):
-    """Amplitudes of the given tones in values over window, fitted together by least squares with a DC term."""
+    """Amplitudes of the given tones in values over window, fitted together by least squares with a DC term.
+
+    Four samples or more a fitted column are needed: the solver's own samples are fitted, not a grid
+    interpolated from them."""
     time, values = np.asarray(time, float), np.asarray(values, float)
     chosen = (time >= window[0]) & (time <= window[1] * (1 + 1e-9))
     if time[0] > window[0] or time[-1] < window[1] * (1 - 1e-9):
@@ -169,6 +161,8 @@ def tone_amplitudes(time, values, frequencies, window):
     for frequency in frequencies:
         phase = 2 * np.pi * frequency * time[chosen]
         columns += [np.cos(phase), np.sin(phase)]
+    if chosen.sum() < 4 * len(columns):
+        raise InputError("the record holds too few samples a period")
     (_, *pairs), *_ = np.linalg.lstsq(np.column_stack(columns), values[chosen], rcond=None)
     return [float(np.hypot(pairs[2 * index], pairs[2 * index + 1])) for index in range(len(frequencies))]
 
@@ -187,11 +181,11 @@ def two_tone_figures(table):
     product = max(amplitude[2], amplitude[3])
     if fundamental <= 0 or product <= 0:
         raise InputError("the record holds no tones")
-    tone_dbm = 10 * math.log10(emf[0] ** 2 / (8 * Z0) / 1e-3)
+    tone_dbm = float(available_dbm(emf[0]))
     rejection_db = 20 * math.log10(fundamental / product)
     return {
         "tone_dbm": tone_dbm,
-        "output_dbm": 10 * math.log10(fundamental**2 / (2 * Z0) / 1e-3),
+        "output_dbm": float(output_dbm(fundamental)),
         "im3_dbc": -rejection_db,
         "iip3_two_tone_dbm": tone_dbm + rejection_db / 2,
     }

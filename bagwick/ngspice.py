@@ -105,6 +105,19 @@ def run(folder, timeout=600):
     return log
 
 
+def write_command_deck(folder, title, header, netlist, parts, control=None):
+    """run.sp of a command bench in folder: its title and corner, signoff's header and netlist, the bench's parts
+    as deck_body reads them, and its own .control block if it has one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {title}, {os.environ.get('SIGNOFF_CORNER', 'unnamed corner')}", f".include {header}",
+             f".include {netlist}"]
+    lines += [deck_body(ROOT / part) for part in parts]
+    if control is not None:
+        lines.append(control)
+    (folder / "run.sp").write_text("\n".join(lines + [".end", ""]))
+
+
 def command_bench(program):
     """The models header, the cells netlist and the run folder that signoff gives a command bench, or None after
     saying which variable is missing."""
