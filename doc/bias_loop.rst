@@ -58,8 +58,9 @@ interpolated in log frequency, and the one with the least margin gives phase_mar
 Results
 -------
 
-The figures below come from ``signoff sim signoff/bagwick.toml bias_margin --corner
-tt,ss_hot,ss_cold,ff_hot,ff_cold -j 2`` on the extracted core.
+The figures below are those of the bias_margin bench in the CI run of commit ba04a72 (``signoff run
+signoff/bagwick.toml``, extracted core), the same to the digits shown as an earlier ``signoff sim
+signoff/bagwick.toml bias_margin`` at the five corners.
 
 .. list-table:: Bias loop gain, extracted core
    :header-rows: 1
@@ -93,7 +94,7 @@ The loop gain has a first pole near 50 kHz, levels off between about 0.3 and 1 M
 20 dB a decade through crossover, so the phase there stays near -90 deg and the margin is about 90 deg at
 every corner. The phase reaches -180 deg only at 330 to 600 MHz, where the loop gain is about -30 dB.
 
-Two checks on the same tt run agree with T. At 1 kHz, where the amplifier's output resistance is low next to
+Two checks on a tt run of this bench, made while it was built and not kept in the project, agree with T. At 1 kHz, where the amplifier's output resistance is low next to
 the load on vbias, Tv equals T to 0.01 dB. Near crossover, where the 2 pF dominates the load, Ti is within
-0.4 dB of T. The bias_loop bench at tt (``signoff sim signoff/bagwick.toml bias_loop --corner tt``, extracted
-core) shows no overshoot after its 5 uA step, as a 90 deg margin implies.
+0.4 dB of T. The bias_loop bench of the same CI run (extracted core) shows no overshoot after its 5 uA step
+at any of the five corners, as a 90 deg margin implies.

@@ -223,7 +223,8 @@ Sequencer flow
 --------------
 
 Hold repair on pdn
-   The first run of the OpenROAD flow reported a hold slack of -2.98 ns at ``clock_gate/A_N``. OpenSTA infers a
+   The first run of the OpenROAD flow (``python3 -m bagwick.flow``) reported a hold slack of -2.98 ns at
+   ``clock_gate/A_N``. OpenSTA infers a
    gating check on the and2b clock gate, and its hold check wants pdn steady until the falling edge of clk,
    5 ns after the edge that its 2 ns input delay counts from. The flow's repair put eight delay cells in front
    of the gate and still left -0.92 ns. pdn is a static control that clears every register through the reset
@@ -252,5 +253,5 @@ Model's edges against the references
 Hold time constant at ss_hot
    The first estimate of the hold's time constant took the reading at 120 ns as settled. At ss_hot the hold
    is 27 to 32 ns and is 2% short of its level then, so the model's reading at the first strobe was 5 mV high
-   at -6 dBm of output. The time constant now comes from the ratio of the readings at 20 and 120 ns, and the
+   at -6 dBm of output (model, ss_hot). The time constant now comes from the ratio of the readings at 20 and 120 ns, and the
    fit is made to the settled levels.

@@ -83,8 +83,8 @@ stops the script with an error, and it then prints no figure.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/bagwick.toml flow --corner tt`` (the bench's work
-folder, ``build/signoff/flow/spec/flow/tt/``).
+The figures below come from the flow bench of the CI run of commit ba04a72 (``signoff run
+signoff/bagwick.toml``; the bench's slack.rpt and slack.log in its work folder, spec/flow/tt/).
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ folder, ``build/signoff/flow/spec/flow/tt/``).
      - at most 0
 
 The worst setup path runs from the det_clear register to its output port at the slow corner. The worst hold
-paths are the registers that hold their own value (pass, done) at the fast corner.
+paths, at the fast corner, are registers that hold their own value (pass and done, 0.20 ns, then low_above).
 
 Running it
 ----------

@@ -111,7 +111,8 @@ sequencer_reset. ``make sequencer-bench`` does the same into build/sequencer_ben
 
 The tone is set by its output level. The bench inverts the model's own test-mode gain and cubic term to
 find the emf that gives the level at rfout, and checks rfout against it within 0.01 dB. For example
--13 dBm of output takes a tester level of -26.48 dBm available from 50 ohm.
+-13 dBm of output takes a tester level of -26.95 dBm available from 50 ohm with the model's defaults (run
+below).
 
 Self-checking bench
 ~~~~~~~~~~~~~~~~~~~
@@ -149,11 +150,12 @@ votes, done 35 edges after start, and det_clear high with strobe and ref_sel low
 The bench ends itself with $finish and prints checks and failures, with one line for each failed check. A
 watchdog ends it after 20000 cycles without the count, so that a hung screen reads as a broken run.
 
-Note that the model's detector settles to 80.9 mV at -15 dBm (79.4 mV at the first strobe), against the
-76.3 mV that the chip bench gives for vref_lo, so in the model the low edge lies about 0.35 dB below -15 dBm. The quiet part therefore passes at
--15 dBm with all five low votes above, while at -11 dBm its first four high votes read below and the fifth
-above, as the hold recovers from the low edge's plate kicks. The noisy part gives mixed votes at both edges, and those screens are the ones that
-test the majority.
+With the model's defaults, the fit at tt on the extracted core, the detector reads 76.5 mV at -15 dBm and
+148.0 mV at -11 dBm at the first strobe, against vref_lo of 76.26 mV and vref_hi of 148.76 mV (run below), so
+in the model both edge levels lie just inside the window. The quiet part passes at both, with all five low
+votes above and all five high votes below. The noisy part gives mixed votes at both edges (low votes 00100,
+10101 and 01000 at -15 dBm, high votes 00001, 01110 and 00001 at -11 dBm), and those screens are the ones
+that test the majority.
 
 Reset test
 ~~~~~~~~~~
@@ -169,8 +171,8 @@ line for each.
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/bagwick.toml sequencer --corner tt --out build/signoff/sequencer`` (both benches
-took 8 s):
+From ``signoff sim signoff/bagwick.toml sequencer --corner tt --out build/signoff/sequencer`` on commit
+c86d315, its logs sequencer_tb.log and sequencer_reset_tb.log:
 
 .. list-table::
    :header-rows: 1
@@ -184,8 +186,8 @@ took 8 s):
    * - done after start
      - 35 rising edges in every screen
    * - wrong single votes of the noisy part at -13 dBm
-     - 7 of 160, every pass bit right
+     - 5 of 160, every pass bit right
 
 The planted fault tests/faults/sequencer_votes_not_cleared.patch leaves the vote counter uncleared after the
-low edge, so the high edge counts on from the low edge's votes. The same bench then reports 87 failures,
-every in-window screen reading pass 0.
+low edge, so the high edge counts on from the low edge's votes. In the faults check of the CI run of commit
+ba04a72 the same bench reported 89 failures.
