@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import measure, model_fit, ngspice
+from . import measure, model_fit, ngspice, refs
 
 RECEIVE = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/receive_small_signal.inc", "bench/tone.inc"]
 DETECTOR = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/detector_sweep.inc"]
@@ -32,7 +32,7 @@ def fit(receive, detector):
 
     a1, a3 = measure.cubic_fit(tone[:, 0], tone[:, 1])
     tau, settled = model_fit.settling(points[:, 2], points[:, 3])
-    tap, slope = model_fit.detector_fit(points[:, 1], settled)
+    tap, slope, offset = model_fit.detector_fit(points[:, 1], settled)
     parameters = {
         "A1": a1,
         "A3": a3,
@@ -40,10 +40,22 @@ def fit(receive, detector):
         "TEST_GAIN": model_fit.test_gain(points[:, 0], points[:, 1], a1),
         "DETECTOR_TAP": tap,
         "DETECTOR_SLOPE": slope,
+        "DETECTOR_OFFSET": offset,
         "DETECTOR_TAU_NS": tau * 1e9,
     }
     s21_db = float(measure.value_at(frequency, measure.db20(s[:, 1, 0]), measure.F0))
     return parameters, s21_db, points
+
+
+def edge_figures(points, test_gain_db, references_path=refs.COMMITTED):
+    """The screen's edges as receive gain, from the sweep's first-strobe readings and the committed references."""
+    try:
+        values = refs.read_refs(references_path)
+    except refs.RefsError as error:
+        raise measure.InputError(str(error)) from None
+    references = (values["vref_lo_mv"] * 1e-3, values["vref_hi_mv"] * 1e-3)
+    edges = model_fit.screen_edges(points[:, 1], points[:, 2], references, test_gain_db)
+    return {"edge_lo_db": edges[0], "edge_hi_db": edges[1], "edge_error_db": model_fit.edge_error_db(edges)}
 
 
 def parameter_module(parameters, corner):
@@ -82,6 +94,7 @@ def main():
         simulate(folder / "detector", header, netlist, DETECTOR, "model bench, detector sweep")
         parameters, s21_db, points = fit(folder / "receive", folder / "detector")
         tones = run_model(folder / "model", parameters)
+        edges = edge_figures(points, 20 * np.log10(parameters["TEST_GAIN"]))
     except (RuntimeError, measure.InputError) as error:
         print(f"bagwick.model_bench: {error}", file=sys.stderr)
         return 1
@@ -101,8 +114,10 @@ def main():
         "test_gain_db": 20 * np.log10(parameters["TEST_GAIN"]),
         "detector_tap": parameters["DETECTOR_TAP"],
         "detector_slope_mv": parameters["DETECTOR_SLOPE"] * 1e3,
+        "detector_offset_mv": parameters["DETECTOR_OFFSET"] * 1e3,
         "detector_tau_ns": parameters["DETECTOR_TAU_NS"],
         "detector_error_mv": float(np.max(np.abs(model_vdiff - points[:, 2]))) * 1e3,
+        **edges,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

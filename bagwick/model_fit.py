@@ -3,7 +3,7 @@
 import math
 
 import numpy as np
-from scipy import optimize, special
+from scipy import interpolate, optimize, special
 
 from .measure import InputError, F0, Z0, available_dbm, output_dbm
 
@@ -55,27 +55,28 @@ def detector_points(table):
     return np.array(rows)
 
 
-def detector_level(amplitude, tap, slope):
-    """vdet - vrep of a rectifying junction on a tone: slope ln I0(tap A / slope), in a form that does not overflow."""
+def detector_level(amplitude, tap, slope, offset=0.0):
+    """vdet - vrep of a rectifying junction on a tone, offset + slope ln I0(tap A / slope), in a form that does not
+    overflow. The offset is the replica's larger sink current, which lowers vrep by about n Ut ln 3."""
     x = tap * np.asarray(amplitude, float) / slope
-    return slope * (np.log(special.i0e(x)) + np.abs(x))
+    return offset + slope * (np.log(special.i0e(x)) + np.abs(x))
 
 
 def detector_fit(amplitude, vdiff):
-    """tap and slope of detector_level fitted to the sweep by least squares."""
+    """tap, slope and offset of detector_level fitted to the sweep by least squares."""
     amplitude, vdiff = np.asarray(amplitude, float), np.asarray(vdiff, float)
-    if amplitude.shape != vdiff.shape or amplitude.size < 3:
-        raise InputError("the detector fit needs three or more pairs")
+    if amplitude.shape != vdiff.shape or amplitude.size < 4:
+        raise InputError("the detector fit needs four or more pairs")
     if np.any(amplitude <= 0) or np.any(vdiff <= 0):
         raise InputError("the detector fit needs positive amplitudes and readings")
     # For a large tone the level is tap A less a slowly growing log, so the largest reading over its
-    # amplitude starts the tap, and 26 mV (kT/q) the slope.
-    start = [vdiff[-1] / amplitude[-1] * 1.2, 0.026]
+    # amplitude starts the tap, 26 mV (kT/q) the slope and Ut ln 3 the offset.
+    start = [vdiff[-1] / amplitude[-1], 0.026, 0.028]
     fit = optimize.least_squares(lambda p: detector_level(amplitude, *p) - vdiff, start,
-                                 bounds=([1e-3, 1e-3], [100.0, 1.0]), x_scale=start)
+                                 bounds=([1e-3, 1e-3, -0.2], [100.0, 1.0, 0.2]), x_scale=[start[0], 0.026, 0.028])
     if not fit.success:
         raise InputError(f"the detector fit did not converge: {fit.message}")
-    return float(fit.x[0]), float(fit.x[1])
+    return tuple(float(value) for value in fit.x)
 
 
 def settling(read, early, read_time=SETTLE_TIME, early_time=EARLY_TIME):
@@ -107,6 +108,47 @@ def test_gain(emf, amplitude, a1):
     if emf[smallest] <= 0 or a1 == 0:
         raise InputError("test gain needs a positive tone and a nonzero a1")
     return float(amplitude[smallest] / emf[smallest] / a1)
+
+
+# The screen's tester level and the receive gains that its references stand for
+TESTER_DBM = -27.0
+WINDOW_DB = (12.0, 16.0)
+
+
+def screen_edges(amplitude, reading, references, test_gain_db, tester_dbm=TESTER_DBM):
+    """Receive S21 in dB at which a part reads exactly at each reference (low, high) with the tester at tester_dbm.
+
+    A part of receive gain G drives the test-mode output to emf (10^(G/20) / 2) g_test, with g_test the test
+    mode's gain over the receive mode's, so it reads at a reference when that output is the amplitude A_ref at
+    which the sweep's first-strobe reading meets it: G = 20 log10(2 A_ref / emf) - test_gain_db. A_ref is
+    interpolated by a monotone cubic through the sweep, which may not be extrapolated.
+    """
+    amplitude, reading = np.asarray(amplitude, float), np.asarray(reading, float)
+    if amplitude.shape != reading.shape or amplitude.size < 3:
+        raise InputError("the edges need three or more pairs of amplitude and reading")
+    if not (np.all(np.isfinite(amplitude)) and np.all(np.isfinite(reading)) and math.isfinite(test_gain_db)):
+        raise InputError("the edges need finite amplitudes, readings and test gain")
+    order = np.argsort(amplitude)
+    amplitude, reading = amplitude[order], reading[order]
+    if np.any(amplitude <= 0) or np.any(np.diff(amplitude) <= 0) or np.any(np.diff(reading) <= 0):
+        raise InputError("the reading must rise with the output amplitude over the sweep")
+    low, high = references
+    if not low < high:
+        raise InputError(f"the references must rise from the low edge to the high one "
+                         f"(low {low * 1e3:.3f} mV, high {high * 1e3:.3f} mV)")
+    for reference in references:
+        if not reading[0] <= reference <= reading[-1]:
+            raise InputError(f"the reference {reference * 1e3:.3f} mV lies outside the sweep's readings "
+                             f"({reading[0] * 1e3:.3f} to {reading[-1] * 1e3:.3f} mV)")
+    amplitude_at = interpolate.PchipInterpolator(reading, amplitude)
+    emf = emf_of_dbm(tester_dbm)
+    return tuple(float(20 * np.log10(2 * amplitude_at(reference) / emf) - test_gain_db)
+                 for reference in references)
+
+
+def edge_error_db(edges, window=WINDOW_DB):
+    """The larger distance of the two edges from the window's gains."""
+    return max(abs(edge - target) for edge, target in zip(edges, window))
 
 
 def s21_db(emf, rfout):

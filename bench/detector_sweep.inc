@@ -18,6 +18,8 @@ save v(port2) v(xmacro.xcore.vdet) v(xmacro.xcore.vrep)
 alter @vtest_en[dc] = $&vddd_set
 
 * six tones, -35 to -20 dBm available, each read 120 ns after the release (the sequencer's SETTLE cycles at 100 MHz)
+* The step is 12.5 ps rather than the chip bench's 35 ps, at which the extracted core's test-mode output came out
+* 0.4 to 0.9 dB low against its S-parameters, an error of the integration that falls as the step squared.
 setplot new
 set sweep_plot = $curplot
 let available_dbm = -35 + vector(6)*3
@@ -26,7 +28,7 @@ let index = 0
 while index < 6
   let amplitude = emf[index]
   alter @vport1[sin] = [ 0 $&amplitude 2.44e9 ]
-  tran 35p 150n 0 35p
+  tran 12.5p 150n 0 12.5p
   set tran_plot = $curplot
   let vdiff = v(xmacro.xcore.vdet) - v(xmacro.xcore.vrep)
   let tone_emf = 0*time + {$sweep_plot}.amplitude

@@ -14,9 +14,10 @@ module bagwick_model #(
     parameter bit NOISE = 1'b1,
     // test mode: the output with the detector cleared, over the receive mode's
     parameter real TEST_GAIN = 0.9484,
-    // detector, vdet - vrep = SLOPE ln I0(TAP A / SLOPE) on that output amplitude A
+    // detector, vdet - vrep = OFFSET + SLOPE ln I0(TAP A / SLOPE) on that output amplitude A
     parameter real DETECTOR_TAP = 2.5251,
     parameter real DETECTOR_SLOPE = 0.04554,
+    parameter real DETECTOR_OFFSET = 0.0,
     parameter real DETECTOR_TAU_NS = 17.58,
     // comparator, referred to its input; a plate returning to the holds pulls them by KICK of the distance
     parameter real OFFSET_V = 0.0,
@@ -75,7 +76,7 @@ module bagwick_model #(
     endfunction
 
     function automatic real detector_level(input real amplitude);
-        return DETECTOR_SLOPE * log_bessel_i0(DETECTOR_TAP * amplitude / DETECTOR_SLOPE);
+        return DETECTOR_OFFSET + DETECTOR_SLOPE * log_bessel_i0(DETECTOR_TAP * amplitude / DETECTOR_SLOPE);
     endfunction
 
     // source and amplifier noise on the tone's amplitude

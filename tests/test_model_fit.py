@@ -22,19 +22,20 @@ def test_detector_level_known_values():
 
 def test_detector_fit_returns_its_parameters():
     amplitude = np.linspace(0.025, 0.16, 6)
-    vdiff = model_fit.detector_level(amplitude, 2.43, 0.042)
-    tap, slope = model_fit.detector_fit(amplitude, vdiff)
+    vdiff = model_fit.detector_level(amplitude, 2.43, 0.042, 0.031)
+    tap, slope, offset = model_fit.detector_fit(amplitude, vdiff)
     assert tap == pytest.approx(2.43, rel=1e-4)
-    assert slope == pytest.approx(0.042, rel=1e-4)
+    assert slope == pytest.approx(0.042, rel=1e-3)
+    assert offset == pytest.approx(0.031, rel=1e-3)
     # an output amplitude read twice too large halves the tap
-    tap, _ = model_fit.detector_fit(2 * amplitude, vdiff)
+    tap, _, _ = model_fit.detector_fit(2 * amplitude, vdiff)
     assert tap == pytest.approx(2.43 / 2, rel=1e-4)
 
 
 @pytest.mark.parametrize("amplitude, vdiff, fault", [
-    ([0.02, 0.05], [0.02, 0.07], "three or more"),
-    ([0.02, 0.05, 0.1], [-0.02, -0.07, -0.2], "positive"),
-    ([0.02, 0.05, 0.1], [0.02, 0.07], "three or more"),
+    ([0.02, 0.05, 0.07], [0.02, 0.07, 0.09], "four or more"),
+    ([0.02, 0.05, 0.1, 0.2], [-0.02, -0.07, -0.2, -0.3], "positive"),
+    ([0.02, 0.05, 0.1, 0.2], [0.02, 0.07, 0.1], "four or more"),
 ])
 def test_detector_fit_refuses_bad_sweeps(amplitude, vdiff, fault):
     with pytest.raises(measure.InputError, match=fault):
@@ -139,8 +140,9 @@ def test_model_output_read():
 
 
 def test_model_follows_its_equations(tmp_path):
-    a1, a3, gain, tap, slope = 2.5, -8.0, 0.9, 2.4, 0.04
+    a1, a3, gain, tap, slope, offset = 2.5, -8.0, 0.9, 2.4, 0.04, 0.03
     parameters = {"A1": a1, "A3": a3, "TEST_GAIN": gain, "DETECTOR_TAP": tap, "DETECTOR_SLOPE": slope,
+                  "DETECTOR_OFFSET": offset,
                   "DETECTOR_TAU_NS": 10.0, "NOISE": 0}
     (tmp_path / "model_parameters.sv").write_text(model_bench.parameter_module(parameters, "a test"))
     subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-s", "model_parameters", "-o", str(tmp_path / "model.vvp"),
@@ -153,7 +155,8 @@ def test_model_follows_its_equations(tmp_path):
     assert tones[:, 1] == pytest.approx(a1 * emf + 0.75 * a3 * emf**3, rel=1e-6)
     assert tones[:, 2] == pytest.approx(gain * (a1 * emf + 0.75 * a3 * emf**3), rel=1e-6)
     # read 120 ns after the clear falls, twelve time constants: settled within a part in 1e5
-    assert tones[:, 3] == pytest.approx(model_fit.detector_level(tones[:, 2], tap, slope), rel=1e-4, abs=1e-7)
+    assert tones[:, 3] == pytest.approx(model_fit.detector_level(tones[:, 2], tap, slope, offset), rel=1e-4,
+                                                                     abs=1e-7)
 
 
 def two_tone_record(a1, a3, emf, step=10e-12):
@@ -187,3 +190,63 @@ def test_two_tone_refuses_short_or_narrow_records():
         model_fit.two_tone_figures(record[: len(record) // 2])
     with pytest.raises(measure.InputError, match="four columns"):
         model_fit.two_tone_figures(record[:, :3])
+
+
+def edge_sweep(gain_db=14.0, test_gain_db=-0.3, tap=2.4, slope=0.04):
+    """Amplitudes and readings of a detector sweep from -35 to -20 dBm, with references for 12 and 16 dB."""
+    emf = np.array([model_fit.emf_of_dbm(level) for level in range(-35, -19, 3)])
+    gain = 10 ** (gain_db / 20) / 2 * 10 ** (test_gain_db / 20)
+    amplitude = gain * emf
+    tester = model_fit.emf_of_dbm(model_fit.TESTER_DBM) * 10 ** (test_gain_db / 20) / 2
+    references = tuple(model_fit.detector_level(tester * 10 ** (edge / 20), tap, slope) for edge in (12.0, 16.0))
+    return amplitude, model_fit.detector_level(amplitude, tap, slope), references
+
+
+def test_screen_edges_known_answer():
+    amplitude, reading, references = edge_sweep()
+    edges = model_fit.screen_edges(amplitude, reading, references, -0.3)
+    assert edges == pytest.approx((12.0, 16.0), abs=0.01)
+    assert model_fit.edge_error_db(edges) < 0.01
+    # a test mode that loses 0.4 dB more than it claims moves both edges up by 0.4 dB
+    edges = model_fit.screen_edges(amplitude, reading, references, -0.7)
+    assert edges == pytest.approx((12.4, 16.4), abs=0.01)
+    assert model_fit.edge_error_db(edges) == pytest.approx(0.4, abs=0.01)
+    assert model_fit.edge_error_db((11.2, 16.3)) == pytest.approx(0.8)
+
+
+def test_screen_edges_swapped_fail():
+    amplitude, reading, (low, high) = edge_sweep()
+    with pytest.raises(measure.InputError, match="rise from the low edge"):
+        model_fit.screen_edges(amplitude, reading, (high, low), -0.3)
+    # readings that fall with the amplitude, as with vdet and vrep swapped, are refused too
+    with pytest.raises(measure.InputError, match="must rise"):
+        model_fit.screen_edges(amplitude, -reading, (-high, -low), -0.3)
+
+
+@pytest.mark.parametrize("fault", ["short", "nan", "outside"])
+def test_screen_edges_garbled_input_fails(fault):
+    amplitude, reading, references = edge_sweep()
+    if fault == "short":
+        amplitude, reading = amplitude[:2], reading[:2]
+    elif fault == "nan":
+        reading[2] = np.nan
+    else:
+        references = (references[0], 2 * reading[-1])
+    with pytest.raises(measure.InputError):
+        model_fit.screen_edges(amplitude, reading, references, -0.3)
+
+
+def test_edge_figures_read_the_references(tmp_path):
+    amplitude, reading, (low, high) = edge_sweep()
+    points = np.column_stack([0 * amplitude, amplitude, reading])
+    path = tmp_path / "refs.inc"
+    path.write_text("* Tester references, generated by python3 -m bagwick.refs (make refs) at tt; do not edit.\n"
+                    f".param vref_lo_mv={low * 1e3:.6f} vref_hi_mv={high * 1e3:.6f} vdet_stale=0.6\n")
+    figures = model_bench.edge_figures(points, -0.3, path)
+    assert (figures["edge_lo_db"], figures["edge_hi_db"]) == pytest.approx((12.0, 16.0), abs=0.01)
+    # a missing or garbled references file fails rather than giving edges
+    with pytest.raises(measure.InputError):
+        model_bench.edge_figures(points, -0.3, tmp_path / "none.inc")
+    path.write_text(path.read_text().replace("vref_hi_mv=", "vref_hi_mv=x"))
+    with pytest.raises(measure.InputError):
+        model_bench.edge_figures(points, -0.3, path)

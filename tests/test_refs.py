@@ -15,25 +15,14 @@ GOOD = (
 )
 
 
-def test_interpolation_to_the_edge():
-    # 10 mV per dB through (-15.3, 74) and (-14.7, 80): the edge at -15.0 reads 77
-    assert refs.interpolate(-15.0, (-15.3, 74.0), (-14.7, 80.0)) == pytest.approx(77.0)
-
-
-def test_interpolation_uses_the_levels_reached():
-    # runs that land off their set levels still give the edge on the line through them
-    assert refs.interpolate(-11.0, (-11.25, 145.0), (-10.75, 155.0)) == pytest.approx(150.0)
-
-
-def test_swapped_levels_give_the_same_value():
-    below, above = (-15.319, 74.145), (-14.714, 82.354)
-    assert refs.interpolate(-15.0, above, below) == pytest.approx(refs.interpolate(-15.0, below, above))
-    assert refs.interpolate(-15.0, above, below) == pytest.approx(74.145 + 0.319 * 8.209 / 0.605)
-
-
-def test_equal_levels_fail():
-    with pytest.raises(refs.RefsError):
-        refs.interpolate(-15.0, (-15.0, 74.0), (-15.0, 80.0))
+def test_tester_levels_follow_the_receive_gain():
+    # a part of 14.4 dB reads at the low edge with the tester 2.4 dB lower than -27 dBm, at the high one 1.6 dB higher
+    runs = refs.planned_runs(14.4)
+    assert runs["vref_lo_mv"].tester_dbm == pytest.approx(-29.4)
+    assert runs["vref_hi_mv"].tester_dbm == pytest.approx(-25.4)
+    assert runs["vref_lo_mv"].parameters() == {"tester_dbm": pytest.approx(-29.4), "max_step": refs.EDGE_STEP}
+    # the stale level is leveled at the output, at the bench's own step
+    assert runs["vdet_stale"].parameters() == {"out_dbm": refs.STALE_DBM}
 
 
 def test_drift_is_the_larger_distance_either_way():
@@ -53,8 +42,10 @@ def test_references_must_rise_with_level():
 def test_read_and_format_agree(tmp_path):
     values = refs.read_refs(refs_file(tmp_path / "refs.inc", GOOD))
     assert values == {"vref_lo_mv": 78.4725, "vref_hi_mv": 149.9397, "vdet_stale": 0.6459}
-    runs = {-15.3: (-15.319, 74.145, 0.4821)}
-    again = refs_file(tmp_path / "again.inc", refs.format_refs(values, runs, "tt"))
+    runs = refs.planned_runs(14.4)
+    for run in runs.values():
+        run.figures = {"level_db": -15.319, "vdiff_mv": 74.145, "vdet_v": 0.4821}
+    again = refs_file(tmp_path / "again.inc", refs.format_refs(values, runs, "tt", 14.4))
     assert refs.read_refs(again) == values
 
 
