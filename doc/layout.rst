@@ -19,8 +19,8 @@ The bias block sits under the amplifier, so vbias and vcas run straight up into 
 the right of the amplifier with its tap pin at the height of the tank pin, and the comparator to the right of
 the detector with its vdet pin at the height of the detector's. The reference mux sits under the
 comparator's vref pin. The enable gate (test_en and not pdn) is a small cell under the amplifier, beside the
-bias block. A 12 um channel along the bottom carries pdn to the enable gate and test_on from it to the
-detector and the comparator.
+bias block. A 12 um channel along the bottom carries pdn to the enable gate, test_on from it to the
+detector and the comparator, and det_clear from the detector's pin on to the comparator's latch reset.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -73,14 +73,18 @@ times the length, over the finger count, and a quarter of that with both ends co
    * - detector, replica and bias copy
      - one row, dummy det rep copy copy rep det dummy, two 11 um fingers a unit
    * - detector and replica halves
-     - the replica's tap, gate filter, sink switch, filter and holds mirrored about one axis
+     - the replica's tap, gate filter, sink switch, filter, pass switch and holds mirrored about one axis, the
+       replica's sink switch three times as wide
+   * - detector and replica sinks and their reference
+     - one row at the axis, rep ref det rep rep, 10 um by 4 um units on one gate strap, the replica's centroid
+       a third of a pitch (1.8 um) from the detector's
    * - holds and plates
      - 7x7 um MIM units, ten on vdet and on vrep, six on each middle node, two plates, dummy rows at the ends
    * - preamplifier pair and latch input pair
      - common-centroid with a dummy at each end, the two halves mirrored
 
-The extraction keeps every finger as a device of its own, so the extracted core holds about 445 devices
-against 200 in the schematic, and LVS merges them for the match.
+The extraction keeps every finger as a device of its own, so the extracted core holds about 450 devices
+against 218 in the schematic, and LVS merges them for the match.
 
 Sign-off notes
 --------------

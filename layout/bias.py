@@ -2,7 +2,7 @@
 
 import devices
 import lna
-from devices import Box, center_x, extend, hwire, lane, rect, strip, tie, via1, via2, via_at, vwire
+from devices import Block, Box, center_x, extend, hwire, lane, rect, strip, tie, via1, via2, via_at, vwire
 
 WIDTH = 99.5
 HEIGHT = 40.8
@@ -76,8 +76,6 @@ def dummy_plate(canvas, unit, bottom, top):
 
 
 def draw(layout):
-    from core import Block
-
     cell = layout.create_cell("bias")
     canvas = devices.Canvas(layout, cell)
     replica = draw_replica(canvas)

@@ -1,7 +1,7 @@
 """Comparator: sampling switches and capacitors, auto-zeroed preamplifier, StrongARM latch and its logic."""
 
 import devices
-from devices import Box, center_x, extend, hwire, lane, mos, via1, via2, via_at, vwire
+from devices import Block, Box, center_x, extend, hwire, lane, mos, via1, via2, via_at, vwire
 
 WIDTH, HEIGHT = 78.0, 62.5
 AXIS = 28.0           # preamplifier pair, sampling capacitors and switches mirror about this x
@@ -41,11 +41,13 @@ class Row:
 
 
 LOGIC = Row(1.0, 5.7, 7.7, 15.4)
-LOGIC_BELOW = (1.9, 2.5, 3.1)               # test_en, fire_rc, fire_a
+LOGIC_BELOW = (1.9, 2.5, 3.1, 3.7)          # test_en, fire_rc, fire_a, enable_b
 LOGIC_ABOVE = (13.1, 13.6, 14.1, 14.6)      # hold, early, delayed, fire
 OUTPUT = Row(21.2, 24.6, 26.6, 32.2)
-OUTPUT_BELOW = (22.0,)                      # cmp
+OUTPUT_BELOW = (22.0, 22.6)                 # cmp, cmp_b
 OUTPUT_ABOVE = (30.8, 31.4)                 # state, state_b
+OUTPUT_X = [52.35 + 2.4 * index for index in range(10)]
+BUFFER_OFFSET = 6.0                         # latch output buffers' inputs, either side of the latch axis
 
 
 # small pieces
@@ -132,20 +134,23 @@ def nand2(canvas, row, x):
     return first, second
 
 
-def nor2(canvas, row, x):
-    """Input a on the first slot, b on the second; the output column is on the second."""
-    first, second = Slot(canvas, row, x, 1.0, 3.6), Slot(canvas, row, x + 2.4, 1.0, 3.6)
-    for slot in (first, second):
+def nor(canvas, row, x, inputs):
+    """Inputs a, b (and c) on the slots from the left, their pmos in series from vdda; the output column is on the
+    last slot."""
+    slots = [Slot(canvas, row, x + 2.4 * index, 1.0, 3.6) for index in range(inputs)]
+    for slot in slots:
         extend(canvas, slot.n.sd[0], row.rail_ss)
-    extend(canvas, first.p.sd[0], row.rail_dd)
+    extend(canvas, slots[0].p.sd[0], row.rail_dd)
     middle_y = row.pmos_bottom + 3.2
-    via1(canvas, first.out_x, middle_y)
-    via1(canvas, center_x(second.p.sd[0]), middle_y)
-    hwire(canvas, "met2", middle_y, first.out_x, center_x(second.p.sd[0]), 0.26, extended=True)
-    second.output(canvas)
-    via1(canvas, first.out_x, row.nmos_top - 0.2)
-    hwire(canvas, "met2", row.nmos_top - 0.2, first.out_x, second.out_x, 0.26, extended=True)
-    return first, second
+    for upper, lower in zip(slots, slots[1:]):
+        via1(canvas, upper.out_x, middle_y)
+        via1(canvas, center_x(lower.p.sd[0]), middle_y)
+        hwire(canvas, "met2", middle_y, upper.out_x, center_x(lower.p.sd[0]), 0.26, extended=True)
+    slots[-1].output(canvas)
+    for slot in slots[:-1]:
+        via1(canvas, slot.out_x, row.nmos_top - 0.2)
+    hwire(canvas, "met2", row.nmos_top - 0.2, slots[0].out_x, slots[-1].out_x, 0.26, extended=True)
+    return slots
 
 
 def chain(canvas, source, target):
@@ -157,7 +162,7 @@ def chain(canvas, source, target):
 def draw_logic(canvas):
     row = LOGIC
     x = [9.0 + 2.4 * index for index in range(17)]
-    test_en_y, fire_rc_y, fire_a_y = LOGIC_BELOW
+    test_en_y, fire_rc_y, fire_a_y, enable_b_y = LOGIC_BELOW
     hold_y, early_y, delayed_y, fire_y = LOGIC_ABOVE
     nets = {}
 
@@ -167,7 +172,7 @@ def draw_logic(canvas):
     stages = [inverter(canvas, row, x[index], 0.42, 1.0) for index in range(4, 8)]
     ref_b, ref_a = nand2(canvas, row, x[8])
     ref_on = inverter(canvas, row, x[10], 1.0, 2.4)
-    det_a, det_b = nor2(canvas, row, x[11])
+    det_a, det_b = nor(canvas, row, x[11], 2)
     fire_1 = inverter(canvas, row, x[13], 0.5, 1.2)
     fire_2 = inverter(canvas, row, x[14], 0.5, 1.2)
     fire_3 = inverter(canvas, row, x[15], 0.5, 1.2)
@@ -234,8 +239,24 @@ def draw_logic(canvas):
     lane(canvas, fire_4.out_x, top, fire_y)
     hwire(canvas, "met2", fire_y, fire_4.out_x, FIRE_X, 0.3, extended=True)
 
+    # latch reset at the right end: run from det_clear and enable_b, reset straight up to the set-reset latch,
+    # so the inverter's output column stands under the pad of its third input
+    reset_x = OUTPUT_X[5] - 0.25 - 0.585
+    run = nor(canvas, row, reset_x - 4.8, 2)
+    reset = inverter(canvas, row, reset_x, 0.5, 1.2)
+    merge_ties(canvas, [slot.n for slot in run + [reset]])
+    merge_ties(canvas, [slot.p for slot in run + [reset]])
+    chain(canvas, run[1], reset)
+    via2(canvas, *run[0].pad)
+    canvas.rect("met3", Box(run[0].pad[0] - 0.25, 0.0, run[0].pad[0] + 0.25, row.middle))
+    nets["det_clear"] = edge_pin(run[0].pad[0])
+    vwire(canvas, "met2", enable.out_x, enable_b_y, row.nmos_top - 0.2, 0.26, extended=True)
+    hwire(canvas, "met2", enable_b_y, enable.out_x, run[1].pad[0], 0.3, extended=True)
+    lane(canvas, run[1].pad[0], enable_b_y, row.middle)
+
     nets["ref_on"] = (ref_on.out_x, top)
     nets["det_on"] = (det_b.out_x, top)
+    nets["reset"] = (reset.out_x, top)
     return nets
 
 
@@ -692,15 +713,18 @@ def draw_latch(canvas, pair):
             extend(canvas, column, rail_y)
     hwire(canvas, "met2", fire_top_y, fire_lanes[0], fire_lanes[1], 0.3, extended=True)
 
-    # latch outputs come down between the input pair's outer units and dummies, then step in to the buffers
+    # latch outputs come down between the input pair's outer units and dummies, then step out to the buffers
+    # on met3, since a via pair for a 0.6 um step would stand closer than the met3 spacing
     jog_y = 33.6
     for sign, x_out in ((-1, outputs[0]), (1, outputs[1])):
         via1(canvas, x_out, drain_y)
-        lane_x = axis + sign * 5.4
+        lane_x, buffer_x = axis + sign * 5.4, axis + sign * BUFFER_OFFSET
         hwire(canvas, "met2", drain_y, lane_x, x_out, 0.26, extended=True)
-        lane(canvas, lane_x, drain_y, jog_y)
-        hwire(canvas, "met2", jog_y, lane_x, axis + sign * 3.6, 0.3, extended=True)
-        lane(canvas, axis + sign * 3.6, jog_y, OUTPUT.middle)
+        via2(canvas, lane_x, drain_y)
+        vwire(canvas, "met3", lane_x, drain_y, jog_y, 0.3, extended=True)
+        hwire(canvas, "met3", jog_y, lane_x, buffer_x, 0.3, extended=True)
+        vwire(canvas, "met3", buffer_x, jog_y, OUTPUT.middle, 0.3, extended=True)
+        via2(canvas, buffer_x, OUTPUT.middle)
 
     # internal nodes to the reset switches
     for device, index, y in ((far_left, 1, node_1_y), (far_right, 0, node_2_y)):
@@ -728,49 +752,54 @@ def draw_latch(canvas, pair):
 
 # set-reset latch and output gate
 
-def draw_output(canvas):
+def draw_output(canvas, nets):
     row = OUTPUT
-    x = [52.35 + 2.4 * index for index in range(9)]
-    cmp_y = OUTPUT_BELOW[0]
+    x = OUTPUT_X
+    cmp_y, cmp_b_y = OUTPUT_BELOW
     state_y, state_b_y = OUTPUT_ABOVE
 
     out_b, out_a = nand2(canvas, row, x[0])
-    drive = inverter(canvas, row, x[2], 1.0, 2.4)
-    clear = inverter(canvas, row, x[3], 1.0, 2.4)
-    set_a, set_b = nor2(canvas, row, x[4])
-    setting = inverter(canvas, row, x[6], 1.0, 2.4)
-    reset_a, reset_b = nor2(canvas, row, x[7])
-    slots = [out_b, out_a, drive, clear, set_a, set_b, setting, reset_a, reset_b]
+    clear = inverter(canvas, row, x[2], 1.0, 2.4)
+    sr1 = nor(canvas, row, x[3], 3)
+    drive = inverter(canvas, row, x[6], 1.0, 2.4)
+    setting = inverter(canvas, row, x[7], 1.0, 2.4)
+    sr2 = nor(canvas, row, x[8], 2)
+    slots = [out_b, out_a, clear, *sr1, drive, setting, *sr2]
     merge_ties(canvas, [slot.n for slot in slots])
     merge_ties(canvas, [slot.p for slot in slots])
-    chain(canvas, out_a, drive)
-    chain(canvas, clear, set_a)
-    chain(canvas, setting, reset_a)
+    chain(canvas, clear, sr1[0])
+    chain(canvas, setting, sr2[0])
 
-    rail(canvas, row.rail_ss, x[0] - 1.0, RIGHT_VSSA + 0.3)
+    rail(canvas, row.rail_ss, x[0] - 1.0, x[-1] + 1.6)
     rail(canvas, row.rail_dd, x[0] - 1.0, RIGHT_VDDA + 0.3)
     via_at(canvas, RIGHT_VSSA, row.rail_ss, "met1", "met4")
     via_at(canvas, RIGHT_VDDA, row.rail_dd, "met1", "met4")
 
     lane(canvas, TEST_EN_X, LOGIC_BELOW[0], row.middle)
     top, bottom = row.pmos_bottom + 0.2, row.nmos_top - 0.2
-    lane(canvas, set_b.out_x, top, state_y)
-    hwire(canvas, "met2", state_y, out_a.pad[0], reset_b.pad[0], 0.3, extended=True)
+    lane(canvas, sr1[-1].out_x, top, state_y)
+    hwire(canvas, "met2", state_y, out_a.pad[0], sr2[1].pad[0], 0.3, extended=True)
     lane(canvas, out_a.pad[0], state_y, row.middle)
-    lane(canvas, reset_b.pad[0], state_y, row.middle)
-    lane(canvas, reset_b.out_x, top, state_b_y)
+    lane(canvas, sr2[1].pad[0], state_y, row.middle)
+    lane(canvas, sr2[1].out_x, top, state_b_y)
     # state_b reaches left past the latch_1 lane, so both latch outputs cross both state tracks
-    hwire(canvas, "met2", state_b_y, clear.pad[0] - 0.5, reset_b.out_x, 0.3, extended=True)
-    lane(canvas, set_b.pad[0], state_b_y, row.middle)
+    hwire(canvas, "met2", state_b_y, clear.pad[0] - 0.5, sr2[1].out_x, 0.3, extended=True)
+    lane(canvas, sr1[1].pad[0], state_b_y, row.middle)
 
+    # reset from the logic row
+    reset_x, reset_y = nets["reset"]
+    lane(canvas, reset_x, reset_y, row.middle)
+
+    # cmp_b under the row to the driver, cmp on to the right edge
+    lane(canvas, out_a.out_x, bottom, cmp_b_y)
+    hwire(canvas, "met2", cmp_b_y, out_a.out_x, drive.pad[0], 0.3, extended=True)
+    lane(canvas, drive.pad[0], cmp_b_y, row.middle)
     lane(canvas, drive.out_x, bottom, cmp_y)
     hwire(canvas, "met2", cmp_y, drive.out_x, WIDTH - 0.15, 0.3, extended=True)
     return canvas.rect("met2", Box(WIDTH - 1.0, cmp_y - 0.25, WIDTH, cmp_y + 0.25))
 
 
 def draw(layout):
-    from core import Block
-
     cell = layout.create_cell("comparator")
     canvas = devices.Canvas(layout, cell)
 
@@ -782,7 +811,7 @@ def draw(layout):
     tail = draw_tail(canvas, pair)
     draw_resistors(canvas, pair, tail)
     draw_latch(canvas, pair)
-    cmp_pin = draw_output(canvas)
+    cmp_pin = draw_output(canvas, nets)
 
     # supplies
     vssa = canvas.rect("met4", Box(0.0, 0.0, WIDTH, 2.0))
@@ -799,6 +828,7 @@ def draw(layout):
         "vref_cm": [("met3", pins["vref_cm"])],
         "strobe": [("met3", nets["strobe"])],
         "test_en": [("met3", nets["test_en"])],
+        "det_clear": [("met3", nets["det_clear"])],
         "cmp": [("met2", cmp_pin)],
         "vdda": [("met4", vdda)],
         "vssa": [("met4", vssa)],

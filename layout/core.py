@@ -42,14 +42,6 @@ def write_gate_include(path):
     return value
 
 
-class Block:
-    """A drawn block: its cell, named as its subcircuit, and for each port one or more (metal, Box) pins in the
-    cell's own coordinates."""
-
-    def __init__(self, cell, pins):
-        self.cell, self.pins = cell, pins
-
-
 def draw_block(layout, name):
     module = __import__(name)
     return module.draw(layout)
@@ -313,6 +305,14 @@ def draw_core(layout):
                         (refmux, "vref_lo"), (refmux, "vref_hi"), (refmux, "ref_sel")):
         pin = block.pin(port)
         ports[port] = ("met3", devices.vwire(canvas, "met3", middle_x(pin), 0, pin.top, pin.width))
+
+    # det_clear on along the channel to the comparator's latch reset
+    det_clear_y = 10.0
+    source, sink = detector.pin("det_clear"), comparator.pin("det_clear")
+    for x in (middle_x(source), middle_x(sink)):
+        devices.via_at(canvas, x, det_clear_y, "met2", "met3", 0.3)
+    devices.hwire(canvas, "met2", det_clear_y, middle_x(source), middle_x(sink), 0.4, extended=True)
+    devices.vwire(canvas, "met3", middle_x(sink), det_clear_y, sink.top, sink.width)
     pin = comparator.pin("cmp")
     ports["cmp"] = ("met2", devices.hwire(canvas, "met2", middle_y(pin), pin.left, right, pin.height))
 

@@ -1,7 +1,7 @@
 """Detector: tap capacitors, the detector, replica and bias copy in one row, hold filters, sinks and control."""
 
 import devices
-from devices import Box, center_x, extend, hwire, lane, rect, strip, via1, via2, via3, via_at, vwire
+from devices import Block, Box, center_x, extend, hwire, lane, rect, strip, via1, via2, via3, via_at, vwire
 
 HEIGHT = 88.0
 AXIS = 44.0            # the detector half lies below, the replica half above, mirrored
@@ -11,7 +11,9 @@ WIDTH = 159.0
 TAP_X = 2.0            # tap capacitors
 ROW_X = 27.6           # detector, replica and copy
 SINK_X = 52.3          # sinks at the axis
-RES_X = 69.8           # long bias resistors, upright
+REF_X = 74.2           # bias resistors, upright, xrref over the sinks, xrrest under them, xrsink beside them
+REST_X = 78.6
+SINK_RES_X = 80.6
 GATE_CAP_X = 84.5      # gate filter capacitors
 ARRAY_X = 124.5        # hold and middle capacitor arrays
 
@@ -20,6 +22,10 @@ UNIT = 7.0             # the comparator's plate
 UNIT_PITCH = 8.3
 ROW_UNIT = (11.0, 0.5, 2)   # w, l, nf: four fingers of 11 um make each 44 um device
 ROW_ROLES = ["dummy", "det", "rep", "copy", "copy", "rep", "det", "dummy"]
+# One detector unit against three replica units has no common centroid in one row without a dummy. This order
+# leaves the replica's centroid a third of a pitch (1.8 um) from the detector's.
+SINK_ROLES = ["rep", "ref", "det", "rep", "rep"]
+SWITCH_W = {-1: 2.0, 1: 6.0}   # sink switches, the replica's for three units
 
 # bars across the row, as distances from the axis: (near, far), the detector's below and the replica's above
 DRAIN_BAR = (4.4, 5.2)
@@ -32,7 +38,7 @@ TIE_RAIL = (6.6, 7.2)
 GATE_LINE = 7.8        # gate lines leave the row here, clear of the sinks
 
 # met3 lanes through the row
-CLEAR_X = 34.8
+TEST_X = 34.8
 BIAS_X = 36.6
 SINK_GATE_X = 60.5
 DRAIN_X = {-1: 42.0, 1: 45.0}
@@ -48,16 +54,21 @@ LINES = {"test_en": 70.6, "det_clear": 71.4, "enable_b": 72.2,
          "sink_top": 76.2, "sink_gate": 76.9, "ref_top": 77.6, "bias": 78.3}
 TEST_EN_X = 68.95
 DET_CLEAR_X = 69.75
-SPINE = (69.4, 73.0)    # vssa on met4 up the resistor column
+SPINE = (69.4, 73.0)    # vssa on met4 up to the sinks' and the control strip's rails
 SPINE_STACK_X = 71.4
 
 # gap between the gate capacitors and the arrays
+# met3 lanes stand at least 1.2 um clear of the gate capacitors' bottom plates
 GAP_STACK_X = 122.0
-GAP_RES_X = 119.0
+PASS_X = 117.7
+CLEAR_B_X = 118.065     # over the pass switches' gate straps
+GAP_RES_X = 119.6
 GAP_MID = 12.45         # distances of the middle and hold unit rows from the axis
 GAP_HOLD = 20.75
-GAP_REST_X = 118.6
+GAP_REST_X = 118.75
 GAP_CLEAR_X = 121.0
+TIE_X = 119.7           # clear switches
+CLEAR_B_Y = 79.0        # clear_b from its inverter to the gap, above the replica's gate capacitor
 
 
 def side_box(side, left, near, right, far):
@@ -70,10 +81,11 @@ def side_y(side, distance):
     return AXIS + side * distance
 
 
-def side_mos(canvas, kind, x, side, near, w, l, nf):
-    """A MOS whose diffusion spans near..near+w from the axis, its gate strap on the far side."""
+def side_mos(canvas, kind, x, side, near, w, l, nf, strap="far"):
+    """A MOS whose diffusion spans near..near+w from the axis, its gate strap on the far or the near side."""
     bottom = AXIS - near - w if side < 0 else AXIS + near
-    return devices.mos(canvas, kind, x, bottom, w, l, nf, gates=("bottom" if side < 0 else "top",))
+    below = (side < 0) == (strap == "far")
+    return devices.mos(canvas, kind, x, bottom, w, l, nf, gates=("bottom" if below else "top",))
 
 
 def side_res(canvas, x, side, near, length):
@@ -97,8 +109,6 @@ def plate(canvas, capm):
 
 
 def draw(layout):
-    from core import Block
-
     cell = layout.create_cell("detector")
     canvas = devices.Canvas(layout, cell)
     taps = draw_taps(canvas)
@@ -205,7 +215,8 @@ def draw_row(canvas):
 def draw_side(canvas, side, row):
     """Sink switch, first filter resistor and gate filter resistor of one half, beside its peak line."""
     peak_x = row["peak_x"]
-    switch = side_mos(canvas, "n", peak_x - 0.145, side, 11.0, 2.0, 0.15, 1)
+    switch_far = 11.0 + SWITCH_W[side]
+    switch = side_mos(canvas, "n", peak_x - 0.145, side, 11.0, SWITCH_W[side], 0.15, 1)
     peak_end, mid_end = side_res(canvas, 33.8, side, 13.0, 2.0)
     gate_end, bias_end = side_res(canvas, 37.5, side, 9.6, 4.3)
 
@@ -226,12 +237,12 @@ def draw_side(canvas, side, row):
     for tie_column in switch.body:
         extend(canvas, tie_column, side_y(side, TIE_RAIL[1] - 0.1))
 
-    # clear_b on the switch gate
-    strap = extend(canvas, strap_of(switch), side_y(side, 13.85))
-    clear_y = side_y(side, 13.6)
-    via1(canvas, center_x(strap), clear_y)
-    hwire(canvas, "met2", clear_y, center_x(strap), CLEAR_X, 0.3, extended=True)
-    via2(canvas, CLEAR_X, clear_y)
+    # test_en on the switch gate
+    strap = extend(canvas, strap_of(switch), side_y(side, switch_far + 0.85))
+    test_y = side_y(side, switch_far + 0.6)
+    via1(canvas, center_x(strap), test_y)
+    hwire(canvas, "met2", test_y, center_x(strap), TEST_X, 0.3, extended=True)
+    via2(canvas, TEST_X, test_y)
 
     # gate filter: near end onto the gate strip, far end to the bias lane
     x = center_x(gate_end)
@@ -249,31 +260,37 @@ def draw_side(canvas, side, row):
 
 
 def draw_sinks(canvas, sides):
-    """xdetsink, xsinkref and xrepsink side by side at the axis, gates on one strap."""
+    """xrepsink1..3, xsinkref and xdetsink in one row at the axis, gates on one strap."""
     units = []
     x = SINK_X
-    for _ in range(3):
+    for role in SINK_ROLES:
         unit = devices.mos(canvas, "n", x, AXIS - 5.0, 10.0, 4.0, 1, gates=("top",))
+        unit.role = role
         units.append(unit)
         x = unit.diff.right + 0.94
-    det_sink, reference, rep_sink = units
+    det = [unit for unit in units if unit.role == "det"]
+    rep = [unit for unit in units if unit.role == "rep"]
     strap = rect(canvas, "met1", units[0].gate_top.left, units[0].gate_top.bottom, units[-1].gate_top.right,
                  AXIS + 5.85)
-    extend(canvas, reference.sd[1], strap.bottom + 0.1)
+    for unit in units:
+        if unit.role == "ref":
+            extend(canvas, unit.sd[1], strap.bottom + 0.1)
 
     # sources and ties down to a vssa rail
-    rail = rect(canvas, "met1", units[0].body[0].left, AXIS - 6.4, SPINE_STACK_X + 0.5, AXIS - 5.8)
+    rail = rect(canvas, "met1", units[0].body[0].left, AXIS - 6.4, units[-1].body[1].right, AXIS - 5.8)
     via_at(canvas, SPINE_STACK_X, AXIS - 6.1, "met1", "met4")
     for unit in units:
         extend(canvas, unit.sd[0], rail.top - 0.1)
         for column in unit.body:
             extend(canvas, column, rail.top - 0.1)
 
-    # drains to the switches' sink nodes, one met3 lane each
-    for unit, side in ((det_sink, -1), (rep_sink, 1)):
-        x = center_x(unit.sd[1])
+    # drains to the switches' sink nodes: a met2 bar over the replica's, one met3 lane each side
+    for group, side in ((det, -1), (rep, 1)):
         y = side_y(side, 3.5)
-        via1(canvas, x, y)
+        for unit in group:
+            via1(canvas, center_x(unit.sd[1]), y)
+        x = center_x(group[0].sd[1])
+        hwire(canvas, "met2", y, x, center_x(group[-1].sd[1]), 0.3, extended=True)
         source_x, sink_y = sides[side]["sink"]
         lane(canvas, x, y, sink_y)
         hwire(canvas, "met2", sink_y, source_x, x, 0.3, extended=True)
@@ -357,18 +374,40 @@ def draw_bias_caps(canvas):
 
 
 def draw_gap(canvas, sides):
-    """Second filter resistors and the clear switches in the gap between the gate capacitors and the arrays."""
+    """Pass switches, second filter resistors and clear switches in the gap between the gate capacitors and the
+    arrays."""
     for side in (-1, 1):
         mid_y, hold_y = side_y(side, GAP_MID), side_y(side, GAP_HOLD)
         hwire(canvas, "met2", sides[side]["mid_y"], sides[side]["mid_x"], GAP_STACK_X, 0.3, extended=True)
         vwire(canvas, "met2", GAP_STACK_X, sides[side]["mid_y"], mid_y, 0.3, extended=True)
-        mid_end, hold_end = side_res(canvas, GAP_RES_X, side, 17.3, 1.6)
-        via1(canvas, center_x(mid_end), sides[side]["mid_y"])
+
+        # pass switch: the middle line taps its source on the way to the array, its drain feeds the resistor
+        switch = side_mos(canvas, "n", PASS_X, side, 15.0, 2.0, 0.15, 1, strap="near")
+        via1(canvas, center_x(switch.sd[0]), sides[side]["mid_y"])
+        pass_y = side_y(side, 15.6)
+        via1(canvas, center_x(switch.sd[1]), pass_y)
+        extend(canvas, strap_of(switch), side_y(side, 14.2))
+        via1(canvas, CLEAR_B_X, side_y(side, 14.45))
+        via2(canvas, CLEAR_B_X, side_y(side, 14.45))
+
+        # its ties joined on the far side and onto the gate capacitor's bottom plate
+        bar_y = side_y(side, 17.5)
+        for column in switch.body:
+            extend(canvas, column, side_y(side, 17.65))
+        rect(canvas, "met1", switch.body[0].left, bar_y - 0.15, switch.body[1].right, bar_y + 0.15)
+        tie_x = center_x(switch.body[0])
+        via1(canvas, tie_x, bar_y)
+        via2(canvas, tie_x, bar_y)
+        rect(canvas, "met3", GATE_CAP_X + 32.0, bar_y - 0.165, tie_x + 0.165, bar_y + 0.165)
+
+        pass_end, hold_end = side_res(canvas, GAP_RES_X, side, 17.3, 1.6)
+        hwire(canvas, "met2", pass_y, center_x(switch.sd[1]), center_x(pass_end), 0.3, extended=True)
+        via1(canvas, center_x(pass_end), pass_y)
         via1(canvas, center_x(hold_end), hold_y)
         hwire(canvas, "met2", hold_y, center_x(hold_end), GAP_STACK_X, 0.3, extended=True)
 
         # clear switch: hold node to rest while det_clear is high
-        switch = side_mos(canvas, "n", 119.6, side, 27.5, 1.0, 0.15, 1)
+        switch = side_mos(canvas, "n", TIE_X, side, 27.5, 1.0, 0.15, 1)
         y = side_y(side, 28.0)
         for column in switch.sd:
             via1(canvas, center_x(column), y)
@@ -392,25 +431,25 @@ def draw_gap(canvas, sides):
     via2(canvas, GAP_REST_X, AXIS + COPY_BAR_Y)
     vwire(canvas, "met3", GAP_CLEAR_X, CLEAR_BRANCH_Y, side_y(1, 29.1), 0.3, extended=True)
     via2(canvas, GAP_CLEAR_X, CLEAR_BRANCH_Y)
+    vwire(canvas, "met3", CLEAR_B_X, side_y(-1, 14.45), CLEAR_B_Y, 0.3, extended=True)
 
 
 def draw_resistors(canvas):
-    """xrsink and xrref upright, each in two equal pieces joined at the bottom; xrrest whole beside them."""
-    x = [RES_X + 2.2 * index for index in range(5)]
+    """xrsink and xrref upright, each in two equal pieces joined at the bottom; xrrest whole under the sinks."""
     pieces = []
-    for first, body, length in ((0, 6.5, 69.5), (2, 27.5, 48.5)):
-        pieces.append([devices.res_high_po(canvas, x[first + index], body, 0.35, length) for index in range(2)])
+    for x, body, length in ((SINK_RES_X, 41.25, 34.75), (REF_X, 52.75, 24.25)):
+        pieces.append([devices.res_high_po(canvas, x + 2.2 * index, body, 0.35, length) for index in range(2)])
     (sink_a, sink_b), (ref_a, ref_b) = pieces
     for a, b in pieces:
         rect(canvas, "met1", a.ends[0].left, a.ends[0].bottom + 0.5, b.ends[0].right, a.ends[0].top - 0.5)
 
-    # xrrest: rest down a met3 lane to its lower end, vssa from its upper end to the spine
-    rest = devices.res_high_po(canvas, x[4], 5.0, 0.35, 50.0)
+    # xrrest: vssa from its lower end down to the bar, rest up a met3 lane from its upper end
+    rest = devices.res_high_po(canvas, REST_X, 4.5, 0.35, 25.0)
     rest_x = center_x(rest.ends[0])
-    via1(canvas, rest_x, 4.0)
-    lane(canvas, rest_x, 4.0, AXIS + COPY_BAR_Y)
-    via_at(canvas, rest_x, 56.0, "met1", "met4")
-    rect(canvas, "met4", SPINE[1] - 0.5, 55.7, rest_x + 0.3, 56.3)
+    via_at(canvas, rest_x, 3.5, "met1", "met4")
+    rect(canvas, "met4", rest_x - 0.3, 2.0, rest_x + 0.3, 3.5)
+    via1(canvas, rest_x, 30.5)
+    lane(canvas, rest_x, 30.5, AXIS + COPY_BAR_Y)
 
     # upper ends onto the control lines
     ends = {}
@@ -456,8 +495,7 @@ def draw_control(canvas, resistors):
         rect(canvas, "met3", x - 0.25, 0, x + 0.25, y + 0.15)
         pins[net] = Box(x - 0.25, 0, x + 0.25, 1.0)
     gate(canvas, slots["enable"], "test_en", TEST_EN_X)
-    for name in ("clear", "det", "rep"):
-        gate(canvas, slots[name], "det_clear", DET_CLEAR_X)
+    gate(canvas, slots["clear"], "det_clear", DET_CLEAR_X)
     via2(canvas, DET_CLEAR_X, CLEAR_BRANCH_Y)
     hwire(canvas, "met2", CLEAR_BRANCH_Y, DET_CLEAR_X, GAP_CLEAR_X, 0.3, extended=True)
 
@@ -465,14 +503,16 @@ def draw_control(canvas, resistors):
     enable_x = slots["enable"]["out_x"]
     via2(canvas, enable_x, LINES["enable_b"])
     hwire(canvas, "met3", LINES["enable_b"], enable_x, slots["sink"]["gate_x"], 0.3, extended=True)
-    for name in ("bias", "sink"):
+    for name in ("bias", "det", "rep", "sink"):
         gate(canvas, slots[name], "enable_b", None)
 
-    # outputs down to the lanes
+    # outputs: clear_b along the top to the gap, the others down to the lanes
     for name in ("clear", "enable"):
         out = slots[name]
         vwire(canvas, "met2", (out["n_x"] + out["p_x"]) / 2, NMOS_TOP - 0.25, out["p_y"], 0.36, extended=True)
-    jog(canvas, slots["clear"]["n_x"], NMOS_TOP - 0.25, CLEAR_X)
+    clear_x = (slots["clear"]["n_x"] + slots["clear"]["p_x"]) / 2
+    via2(canvas, clear_x, CLEAR_B_Y)
+    hwire(canvas, "met3", CLEAR_B_Y, clear_x, CLEAR_B_X, 0.3, extended=True)
     jog(canvas, slots["bias"]["n_x"], NMOS_TOP - 0.25, BIAS_X)
     jog(canvas, slots["sink"]["n_x"], NMOS_TOP - 0.25, SINK_GATE_X)
     jog(canvas, slots["det"]["p_x"], slots["det"]["p_y"], DRAIN_X[-1])
@@ -526,8 +566,8 @@ def jog(canvas, device_x, device_y, lane_x):
 
 
 def draw_lanes(canvas):
-    """Vertical met3 lanes through the row: clear_b, bias, sink_gate and the two drains."""
-    vwire(canvas, "met3", CLEAR_X, side_y(-1, 13.6), JOG_Y, 0.3, extended=True)
+    """Vertical met3 lanes through the row: test_en, bias, sink_gate and the two drains."""
+    vwire(canvas, "met3", TEST_X, side_y(-1, 13.6), LINES["test_en"], 0.3, extended=True)
     vwire(canvas, "met3", BIAS_X, BIAS_CAP.top + 1.6, JOG_Y, 0.3, extended=True)
     via2(canvas, BIAS_X, AXIS - COPY_BAR_Y)
     vwire(canvas, "met3", SINK_GATE_X, SINK_CAP.top + 1.6, JOG_Y, 0.3, extended=True)

@@ -85,6 +85,14 @@ class Box:
         return f"Box({self.left}, {self.bottom}, {self.right}, {self.top})"
 
 
+class Block:
+    """A drawn block: its cell, named as its subcircuit, and for each port one or more (metal, Box) pins in the
+    cell's own coordinates."""
+
+    def __init__(self, cell, pins):
+        self.cell, self.pins = cell, pins
+
+
 class Canvas:
     """A cell and its layers."""
 

@@ -1,7 +1,7 @@
 """Amplifier: input device, cascode, input and tap capacitors, bypass, decoupling and snubber."""
 
 import devices
-from devices import Box, rect
+from devices import Block, Box, rect
 
 # input device as drawn; layout/core.py reads these for M1's gate resistance
 M1_FINGERS = 40
@@ -29,8 +29,6 @@ RFOUT = (58.0, 61.0)
 
 
 def draw(layout):
-    from core import Block
-
     cell = layout.create_cell("lna")
     canvas = devices.Canvas(layout, cell)
     rf = draw_rf_core(canvas)

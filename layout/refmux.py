@@ -1,7 +1,7 @@
 """Reference mux: two transmission gates and their select inverter."""
 
 import devices
-from devices import Box, center_x, extend, hwire, via1, via2, via_at, vwire
+from devices import Block, Box, center_x, extend, hwire, via1, via2, via_at, vwire
 
 # nmos row under the pmos row, nmos tops and pmos bottoms aligned
 NMOS_TOP = 11.0
@@ -32,8 +32,6 @@ def transmission_gate(canvas, x):
 
 
 def draw(layout):
-    from core import Block
-
     cell = layout.create_cell("refmux")
     canvas = devices.Canvas(layout, cell)
 

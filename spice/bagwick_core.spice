@@ -19,6 +19,6 @@ xtestnb test_on test_en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14
 * gain screen
 xdet tank vdet vrep det_clear test_on vdda vssa detector
 xref vref_lo vref_hi ref_sel vref vdda vssa refmux
-xcmp vdet vrep vref vref_cm strobe test_on cmp vdda vssa comparator
+xcmp vdet vrep vref vref_cm strobe test_on det_clear cmp vdda vssa comparator
 
 .ends bagwick_core

@@ -41,7 +41,17 @@ xna out a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xnb out b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cmp_nor2
 
-.subckt comparator vdet vrep vref vref_cm strobe test_en cmp vdda vssa
+* set-reset latch gate with a reset input, wide series PMOS as in cmp_nor2
+.subckt cmp_nor3 a b c out vdda vssa
+xpa mid_a a vdda vdda sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xpb mid_b b mid_a vdda sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xpc out c mid_b vdda sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xna out a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb out b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc out c vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends cmp_nor3
+
+.subckt comparator vdet vrep vref vref_cm strobe test_en det_clear cmp vdda vssa
 
 * strobe gating
 xgate strobe test_en strobe_b vdda vssa cmp_nand2
@@ -148,8 +158,15 @@ xlrs4 node_2 fire vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * state and gave about 2 mV of hysteresis.
 xbuf1 latch_1 clear_in vdda vssa cmp_inv_strong
 xbuf2 latch_2 set_in vdda vssa cmp_inv_strong
-xsr1 clear_in state_b state vdda vssa cmp_nor2
+xsr1 clear_in state_b reset state vdda vssa cmp_nor3
 xsr2 set_in state state_b vdda vssa cmp_nor2
+
+* latch reset
+* Both inputs of the set-reset latch rest low between strobes, so with no reset it keeps whatever
+* state it powered up in. The operating point then has no unique solution and ngspice fell back
+* to a transient op. reset holds state low while det_clear is high or the test path is off.
+xrun det_clear enable_b run vdda vssa cmp_nor2
+xreset run reset vdda vssa cmp_inv
 
 * output, held low without test_en
 xout state test_en cmp_b vdda vssa cmp_nand2

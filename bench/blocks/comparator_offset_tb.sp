@@ -11,6 +11,8 @@ comparator input-referred offset with mismatch, ten fixed seeds
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 vtest test_en 0 {vdd}
+* the sequencer's clear, released before the first strobe
+vclear det_clear 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 
 * strobe at 100 MHz from 40 ns
 vstrobe strobe_src 0 pulse(0 {vdd} 40n 0.1n 0.1n 9.9n 20n)
@@ -36,7 +38,7 @@ vrep rep_src 0 {level}
 rrep rep_src vrep 10k
 chold_rep vrep 0 0.3p
 
-xdut vdet vrep vref vref_cm strobe test_en cmp vdda vssa comparator
+xdut vdet vrep vref vref_cm strobe test_en det_clear cmp vdda vssa comparator
 xload cmp cmp_load vdda vssa cmp_inv
 ccmp cmp 0 5f
 

@@ -10,6 +10,8 @@ comparator decisions 1 mV either side of the threshold, strobed at 100 MHz
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 vtest test_en 0 {vdd}
+* the sequencer's clear, released before the first strobe
+vclear det_clear 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 
 * strobe: 10 ns high, 10 ns low, first edge at 40 ns
 vstrobe strobe_src 0 pulse(0 {vdd} 40n 0.1n 0.1n 9.9n 20n)
@@ -38,7 +40,7 @@ vrep rep_src 0 {level}
 rrep rep_src vrep 10k
 chold_rep vrep 0 0.3p
 
-xdut vdet vrep vref vref_cm strobe test_en cmp vdda vssa comparator
+xdut vdet vrep vref vref_cm strobe test_en det_clear cmp vdda vssa comparator
 
 * sequencer input
 xload cmp cmp_load vdda vssa cmp_inv

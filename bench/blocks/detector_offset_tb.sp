@@ -26,7 +26,7 @@ xdut tank_det vdet vrep det_clear test_en vdda vssa detector
 vstrobe strobe 0 0
 vcm vref_cm 0 0.5
 vref vref 0 0.6
-xcmp vdet vrep vref vref_cm strobe test_en cmp vdda vssa comparator
+xcmp vdet vrep vref vref_cm strobe test_en det_clear cmp vdda vssa comparator
 cwdet vdet 0 5f
 cwrep vrep 0 5f
 

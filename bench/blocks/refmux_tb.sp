@@ -11,6 +11,8 @@ reference mux settling after ref_sel changes
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 vtest test_en 0 {vdd}
+* the sequencer's clear, released before the first strobe
+vclear det_clear 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 
 * tester references through 1 kohm
 vlo lo_src 0 {vlo}
@@ -32,7 +34,7 @@ cwire vref 0 10f
 vstrobe strobe 0 0
 vdet vdet 0 0.475
 vrep vrep 0 0.4
-xcmp vdet vrep vref vref_cm strobe test_en cmp vdda vssa comparator
+xcmp vdet vrep vref vref_cm strobe test_en det_clear cmp vdda vssa comparator
 
 .control
 set num_threads=1
