@@ -98,7 +98,7 @@ xcdet2_10 vdet vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * The detector's rectified level at a fixed tank amplitude falls with temperature, because its log term
 * grows with Ut. Three times the detector's current puts Ut ln 3 (28 mV at tt) more of vgs on the replica,
 * which rises with temperature and cancels that fall at both window edges. The ratio was chosen by
-* simulation over the corners (doc/test_path.rst).
+* simulation over the corners, as the test path notes give under Screen accuracy.
 xctaprep vdda peak_rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrepdrain rep_drain enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrep rep_drain gate_rep peak_rep vssa sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=4 ad=12.76 as=6.38 pd=90.32 ps=45.16
