@@ -4,6 +4,7 @@ Run by signoff as a command bench, with SIGNOFF_HEADER (models, temperature, sup
 blocks) and SIGNOFF_DIR set.
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -30,6 +31,7 @@ def fit(receive, detector):
     points = model_fit.detector_points(measure.read_columns(detector / "detector.txt", 6))
     np.savetxt(detector / "detector_points.txt", points, header="emf amplitude vdiff_read vdiff_early (V)")
 
+    fine = measure.read_columns(detector / "test_gain.txt", 4)
     a1, a3 = measure.cubic_fit(tone[:, 0], tone[:, 1])
     tau, settled = model_fit.settling(points[:, 2], points[:, 3])
     tap, slope, offset = model_fit.detector_fit(points[:, 1], settled)
@@ -37,24 +39,29 @@ def fit(receive, detector):
         "A1": a1,
         "A3": a3,
         "NF_DB": float(measure.value_at(noise[:, 0], measure.noise_figure_db(noise[:, 0], noise[:, 1]), measure.F0)),
-        "TEST_GAIN": model_fit.test_gain(points[:, 0], points[:, 1], a1),
+        "TEST_GAIN": model_fit.test_gain(fine, a1),
         "DETECTOR_TAP": tap,
         "DETECTOR_SLOPE": slope,
         "DETECTOR_OFFSET": offset,
         "DETECTOR_TAU_NS": tau * 1e9,
     }
     s21_db = float(measure.value_at(frequency, measure.db20(s[:, 1, 0]), measure.F0))
-    return parameters, s21_db, points
+    # the sweep's smallest tone against the same at the fine step
+    fine_amplitude, fine_emf = model_fit.fine_amplitude(fine)
+    if not math.isclose(fine_emf, points[0, 0], rel_tol=1e-6):
+        raise measure.InputError("the fine-step run and the sweep's smallest tone differ")
+    step_correction_db = 20 * math.log10(fine_amplitude / points[0, 1])
+    return parameters, s21_db, points, step_correction_db
 
 
-def edge_figures(points, test_gain_db, references_path=refs.COMMITTED):
+def edge_figures(points, s21_db, step_correction_db, references_path=refs.COMMITTED):
     """The screen's edges as receive gain, from the sweep's first-strobe readings and the committed references."""
     try:
         values = refs.read_refs(references_path)
     except refs.RefsError as error:
         raise measure.InputError(str(error)) from None
     references = (values["vref_lo_mv"] * 1e-3, values["vref_hi_mv"] * 1e-3)
-    edges = model_fit.screen_edges(points[:, 1], points[:, 2], references, test_gain_db)
+    edges = model_fit.screen_edges(points[:, 0], points[:, 1], points[:, 2], references, s21_db, step_correction_db)
     return {"edge_lo_db": edges[0], "edge_hi_db": edges[1], "edge_error_db": model_fit.edge_error_db(edges)}
 
 
@@ -92,9 +99,9 @@ def main():
     try:
         simulate(folder / "receive", header, netlist, RECEIVE, "model bench, receive mode")
         simulate(folder / "detector", header, netlist, DETECTOR, "model bench, detector sweep")
-        parameters, s21_db, points = fit(folder / "receive", folder / "detector")
+        parameters, s21_db, points, step_correction_db = fit(folder / "receive", folder / "detector")
         tones = run_model(folder / "model", parameters)
-        edges = edge_figures(points, 20 * np.log10(parameters["TEST_GAIN"]))
+        edges = edge_figures(points, s21_db, step_correction_db)
     except (RuntimeError, measure.InputError) as error:
         print(f"bagwick.model_bench: {error}", file=sys.stderr)
         return 1
@@ -117,6 +124,7 @@ def main():
         "detector_offset_mv": parameters["DETECTOR_OFFSET"] * 1e3,
         "detector_tau_ns": parameters["DETECTOR_TAU_NS"],
         "detector_error_mv": float(np.max(np.abs(model_vdiff - points[:, 2]))) * 1e3,
+        "step_correction_db": step_correction_db,
         **edges,
     }
     for name, value in figures.items():

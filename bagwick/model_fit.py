@@ -101,13 +101,26 @@ def settling(read, early, read_time=SETTLE_TIME, early_time=EARLY_TIME):
     return tau, read / (1 - math.exp(-read_time / tau))
 
 
-def test_gain(emf, amplitude, a1):
-    """Test mode's gain over the receive mode's a1, from the smallest level of the sweep."""
-    emf, amplitude = np.asarray(emf, float), np.asarray(amplitude, float)
-    smallest = np.argmin(emf)
-    if emf[smallest] <= 0 or a1 == 0:
-        raise InputError("test gain needs a positive tone and a nonzero a1")
-    return float(amplitude[smallest] / emf[smallest] / a1)
+def fine_amplitude(table):
+    """Output amplitude of the fine-step run's four columns (time, v(port2), time, EMF) and its EMF, taken over the
+    same whole periods before the release as the sweep's."""
+    table = np.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != 4 or len(table) < 2:
+        raise InputError("the test-gain run needs four columns")
+    time, port2, emf = table[:, 0], table[:, 1], table[:, 3]
+    if not np.allclose(table[:, 2], time):
+        raise InputError("the test-gain run's columns do not share one time axis")
+    if emf[0] <= 0:
+        raise InputError("the test-gain run needs a positive tone")
+    return float(fundamental(time, port2, F0, RELEASE_TIME, WINDOW_PERIODS)), float(emf[0])
+
+
+def test_gain(table, a1):
+    """Test mode's gain over the receive mode's a1, from the fine-step run."""
+    if a1 == 0:
+        raise InputError("test gain needs a nonzero a1")
+    amplitude, emf = fine_amplitude(table)
+    return amplitude / emf / a1
 
 
 # The screen's tester level and the receive gains that its references stand for
@@ -115,35 +128,46 @@ TESTER_DBM = -27.0
 WINDOW_DB = (12.0, 16.0)
 
 
-def screen_edges(amplitude, reading, references, test_gain_db, tester_dbm=TESTER_DBM):
+def screen_edges(emf, amplitude, reading, references, s21_db, step_correction_db=0.0, tester_dbm=TESTER_DBM):
     """Receive S21 in dB at which a part reads exactly at each reference (low, high) with the tester at tester_dbm.
 
-    A part of receive gain G drives the test-mode output to emf (10^(G/20) / 2) g_test, with g_test the test
-    mode's gain over the receive mode's, so it reads at a reference when that output is the amplitude A_ref at
-    which the sweep's first-strobe reading meets it: G = 20 log10(2 A_ref / emf) - test_gain_db. A_ref is
-    interpolated by a monotone cubic through the sweep, which may not be extrapolated.
+    The sweep maps the tester's EMF to the test-mode output amplitude and that to the first-strobe reading. A part
+    whose receive gain is r times this one's reads at a reference when its output, which is this part's at r times
+    the EMF, is the amplitude A_ref at which the reading meets the reference, so r = emf(A_ref) / emf(tester) and the
+    edge is s21_db + 20 log10 r. The sweep's own step under-reads the gain by step_correction_db, which scales its
+    amplitudes against the EMF but not the reading against the amplitude. Both maps are monotone cubics through the
+    sweep, which may not be extrapolated.
     """
-    amplitude, reading = np.asarray(amplitude, float), np.asarray(reading, float)
-    if amplitude.shape != reading.shape or amplitude.size < 3:
-        raise InputError("the edges need three or more pairs of amplitude and reading")
-    if not (np.all(np.isfinite(amplitude)) and np.all(np.isfinite(reading)) and math.isfinite(test_gain_db)):
-        raise InputError("the edges need finite amplitudes, readings and test gain")
-    order = np.argsort(amplitude)
-    amplitude, reading = amplitude[order], reading[order]
-    if np.any(amplitude <= 0) or np.any(np.diff(amplitude) <= 0) or np.any(np.diff(reading) <= 0):
+    emf, amplitude, reading = (np.asarray(values, float) for values in (emf, amplitude, reading))
+    if not emf.shape == amplitude.shape == reading.shape or emf.size < 3:
+        raise InputError("the edges need three or more levels of EMF, amplitude and reading")
+    if not all(np.all(np.isfinite(values)) for values in (emf, amplitude, reading)):
+        raise InputError("the edges need finite EMFs, amplitudes and readings")
+    if not (math.isfinite(s21_db) and math.isfinite(step_correction_db)):
+        raise InputError("the edges need a finite S21 and step correction")
+    order = np.argsort(emf)
+    emf, amplitude, reading = emf[order], amplitude[order], reading[order]
+    if np.any(emf <= 0) or np.any(np.diff(emf) <= 0) or np.any(np.diff(amplitude) <= 0):
+        raise InputError("the output amplitude must rise with the EMF over the sweep")
+    if np.any(np.diff(reading) <= 0):
         raise InputError("the reading must rise with the output amplitude over the sweep")
     low, high = references
     if not low < high:
         raise InputError(f"the references must rise from the low edge to the high one "
                          f"(low {low * 1e3:.3f} mV, high {high * 1e3:.3f} mV)")
+    amplitude_at = interpolate.PchipInterpolator(reading, amplitude)
+    emf_at = interpolate.PchipInterpolator(amplitude, emf)
+    scale = 10 ** (step_correction_db / 20)
+    edges = []
     for reference in references:
         if not reading[0] <= reference <= reading[-1]:
             raise InputError(f"the reference {reference * 1e3:.3f} mV lies outside the sweep's readings "
                              f"({reading[0] * 1e3:.3f} to {reading[-1] * 1e3:.3f} mV)")
-    amplitude_at = interpolate.PchipInterpolator(reading, amplitude)
-    emf = emf_of_dbm(tester_dbm)
-    return tuple(float(20 * np.log10(2 * amplitude_at(reference) / emf) - test_gain_db)
-                 for reference in references)
+        target = amplitude_at(reference) / scale
+        if not amplitude[0] <= target <= amplitude[-1]:
+            raise InputError(f"the reference {reference * 1e3:.3f} mV needs an output outside the sweep's")
+        edges.append(float(s21_db + 20 * np.log10(emf_at(target) / emf_of_dbm(tester_dbm))))
+    return tuple(edges)
 
 
 def edge_error_db(edges, window=WINDOW_DB):

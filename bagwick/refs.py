@@ -26,8 +26,9 @@ NAMES = [*EDGES, "vdet_stale"]
 STALE_DBM = -8.0
 LEVEL_TOLERANCE_DB = 0.05
 # A 35 ps step under-reports the gain of a transient by about 0.6 dB on the extracted core at tt, and by
-# about h^2 less at a finer one, so the edges' runs take 12.5 ps. The stale run reads only the hold's level.
-EDGE_STEP = "12.5p"
+# about h^2 less at a finer one, so the edges' runs take 12.3 ps. 12.5 ps divides the clock's 0.2 and 4.8 ns
+# between breakpoints, and a run stopped on a vanishing step at one of them. The stale run reads only the hold's level.
+EDGE_STEP = "12.3p"
 RECEIVE = ["bench/macro.inc", "bench/rf_fixture.inc"]
 SPARAMETERS = """.control
 set num_threads=1

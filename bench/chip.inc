@@ -18,9 +18,10 @@
 * pdn_start and falls within the first nanosecond, and rst_n starts at rst_start.
 .param wake=0 pdn_start=0 rst_start=0 max_step=35p
 .csparam max_step_set={max_step}
-.csparam stop_set={wake + 420n}
+* done rises 393 ns after wake, and the run stops once pass has been read after it
+.csparam stop_set={wake + 398n}
 .csparam w5_end={wake + 50n}
-.csparam pass_time={wake + 418n}
+.csparam pass_time={wake + 396n}
 
 * macro on the board
 xboard port1 port2 supply rfin rfout vdda vssa board
@@ -84,12 +85,14 @@ rref_hi vref_hi_bench vref_hi 1k
 rref_cm vref_cm_bench vref_cm 1k
 
 * tester logic, 50 ohm and 0.2 ns edges
-* The screen starts once the leveling is done; clk runs at 100 MHz.
+* The screen starts once the leveling is done; clk runs at 100 MHz. start rises on a falling edge of clk, half a
+* period ahead of the edge that samples it. Rising with clk, it was taken an edge late in some mismatch samples,
+* and done then came 10 ns later.
 vclk clk_source 0 pulse(0 {vddd} {wake + 2n} 0.2n 0.2n 4.8n 10n)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 {rst_start} {wake + 15n} {rst_start} {wake + 15.2n} {vddd})
 rrst rst_source rst_n 50
-vstart start_source 0 pwl(0 0 {wake + 52n} 0 {wake + 52.2n} {vddd} {wake + 72n} {vddd} {wake + 72.2n} 0)
+vstart start_source 0 pwl(0 0 {wake + 47n} 0 {wake + 47.2n} {vddd} {wake + 67n} {vddd} {wake + 67.2n} 0)
 rstart start_source start 50
 vtest test_source 0 {vddd}
 rtest test_source test_en 50

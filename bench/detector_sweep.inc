@@ -1,5 +1,6 @@
-* Detector level sweep in test mode, appended level by level to detector.txt
-* Columns: time, vdet - vrep, time, v(port2), time, the tone's EMF amplitude.
+* Detector level sweep in test mode, appended level by level to detector.txt, and the test-mode gain
+* Columns: time, vdet - vrep, time, v(port2), time, the tone's EMF amplitude (test_gain.txt: time, v(port2),
+* time, EMF).
 
 .csparam vddd_set={vddd}
 .param clear_release=30n
@@ -14,12 +15,21 @@ save v(port2) v(xmacro.xcore.vdet) v(xmacro.xcore.vrep)
 
 * test mode
 * The clear holds both hold nodes at the rest level for the first 30 ns while the tank settles, and the
-* output is taken then, as the chip bench's tester levels it, before the detector loads the tank.
+* output is taken then, as the chip bench's tester levels it.
 alter @vtest_en[dc] = $&vddd_set
 
+* test-mode gain, the smallest tone at a fine step
+* At 35 ps the transient under-reads the amplifier's gain by up to 0.4 dB (ss_hot, extracted), an error of
+* the integration that falls as the step squared, while the reading against the output amplitude moves by
+* under 0.03 dB. The gain is taken from the first 30 ns of the smallest tone at 3.1 ps instead.
+let gain_emf = sqrt(8*50*1e-3*10^(-35/10))
+alter @vport1[sin] = [ 0 $&gain_emf 2.44e9 ]
+tran 3.1p 31n 0 3.1p
+let tone_emf = 0*time + gain_emf
+wrdata test_gain.txt v(port2) tone_emf
+destroy $curplot
+
 * six tones, -35 to -20 dBm available, each read 120 ns after the release (the sequencer's SETTLE cycles at 100 MHz)
-* The step is 12.5 ps rather than the chip bench's 35 ps, at which the extracted core's test-mode output came out
-* 0.4 to 0.9 dB low against its S-parameters, an error of the integration that falls as the step squared.
 setplot new
 set sweep_plot = $curplot
 let available_dbm = -35 + vector(6)*3
@@ -28,7 +38,7 @@ let index = 0
 while index < 6
   let amplitude = emf[index]
   alter @vport1[sin] = [ 0 $&amplitude 2.44e9 ]
-  tran 12.5p 150n 0 12.5p
+  tran 35p 150n 0 35p
   set tran_plot = $curplot
   let vdiff = v(xmacro.xcore.vdet) - v(xmacro.xcore.vrep)
   let tone_emf = 0*time + {$sweep_plot}.amplitude

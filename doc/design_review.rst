@@ -188,3 +188,87 @@ covered by a row of ``signoff run`` on the extracted core, a test or a recorded 
      - layout/core.py computes it from the fingers that layout/lna.py draws and writes the include that the
        macro reads.
      - tests/test_gate_resistance.py (18.7 ohm and 4.7 ohm); ``s21`` and ``nf``
+
+The screen as receive gain
+--------------------------
+
+The signed-off macro was read once more for the screen's margins, with its edges turned into receive gain and
+a good part at ss_hot screened with mismatch. That reading also covered the plan for the low-gain step. The
+first four cases and the last two are covered now, and the low-gain cases wait for that step's circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Taken as receive gain with the tester at -27 dBm, the edges lay at 11.93 to 13.18 dB (low) and 16.18
+       to 17.01 dB (high) over the corners. At ss_hot a good part (S21 13.35 dB) sat 0.21 mV above vref_lo at
+       the third strobe, and two of ten mismatch samples failed it. tester_level has no mismatch, so it
+       passed.
+     - serious
+     - The references are levelled at tt to receive gains of exactly 12 and 16 dB. The test-mode loss's
+       spread and the reading's temperature term are cancelled in the detector.
+     - ``screen_edges`` (0.75 dB, 0.5 dB as a stretch row) and ``tester_level_mismatch`` (ten samples at
+       ss_hot and ff_cold)
+   * - The test-mode loss (0.20 to 0.73 dB) is the detector's channel, biased and held in clear, loading the
+       tank through the 1 pF tap while the tester levels. A smaller tap cuts it only as
+       (Ctap/(Ctap + 95 fF))^2, and a 3.7 times smaller bias would stretch the hold's time constant from 27 to
+       about 100 ns. The hold was still on its tail at the first strobe at ss_hot.
+     - serious
+     - The detector now runs through the clear, which opens the filter after its first section. Its bias
+       current is doubled, so the hold settles within 0.5 mV at ss_hot by the first strobe and SETTLE stays
+       at 12.
+     - model bench's ``test_gain_db`` and ``detector_tau_ns`` at every corner; the settling runs in the test
+       path notes; one timed extracted chip run
+   * - The comparator's output latch had no defined state while the test path was idle, and the six ff_hot
+       chip runs without mismatch found their operating point only through ngspice's transient op.
+     - serious
+     - The latch is reset while det_clear is high or the test path is off.
+     - every chip run's log, read for the transient-op note
+   * - The two-tone record's IM3 rose 3.9 dB per dB from -30 to -25 dBm a tone, so its -30 dBm point was not
+       clean third order.
+     - minor
+     - A third tone level, the IM3 slope between levels, and the settle and record length checked.
+     - ``make two-tone`` (doc/runs/two_tone.md)
+   * - In the low-gain step the dump group would return three quarters of its signal current through vdda,
+       Ld's AC end, which makes the step about 13.8 dB rather than 12 and lets 0.3 nH of unextracted wiring
+       move it by a further 2 dB.
+     - serious
+     - The dump group's drains on their own net with a local bypass and a few tens of ohms to vdda, the
+       groups common-centroid on one mid strap, the split chosen by simulation, and an estimated vdda wiring
+       inductance at the macro level.
+     - its test comes with the low-gain step
+   * - NF in low gain at most 6 dB cannot be reached, because the steered pair's partition noise and the
+       unchanged load noise against a quarter of the signal give about 6.2 dB at ss_hot.
+     - serious
+     - Target at most 8 dB.
+     - its test comes with the low-gain step
+   * - The low-gain screen at -15 dBm finds the amplifier 0.23 to 0.41 dB into compression, which
+       references taken at -27 dBm would read as lost gain.
+     - serious
+     - A second pair of references, levelled in low gain.
+     - its test comes with the low-gain step
+   * - With the steered gates at vssa and their drains on the tank, gate to drain reaches about 2.3 V at the
+       -8 dBm test tone on 1.8 V oxide, and no check of signoff looks at device voltages.
+     - minor
+     - An off level of about 0.4 V on the switched gates, with pdn still pulling them to vssa.
+     - its test comes with the low-gain step
+   * - A good part at ff_cold (S21 15.28 dB) passing every mismatch sample needs the high edge at 15.6 dB or
+       more there, which a 0.5 dB target around 16 dB does not guarantee.
+     - minor
+     - Edge targets from the good parts plus 3.5 sigma of offset, with 0.75 dB binding and 0.5 dB as the aim.
+     - ``tester_level_mismatch`` and ``screen_edges``
+   * - The new rows add extracted chip runs to a CI run of 24 minutes.
+     - minor
+     - One run is timed before each change that lengthens it, and transients are shortened before coverage
+       is cut.
+     - the measured CI time in the README
+   * - At ff_cold a two-tone transient gave IIP3 more than 1 dB below the cubic fit's -1.66 dBm, and the
+       record ran at tt only.
+     - minor
+     - The record runs at ff_cold too, and the datasheet gives both figures with the cause of their
+       difference.
+     - ``make two-tone`` at tt and ff_cold

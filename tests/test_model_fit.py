@@ -107,7 +107,15 @@ def test_settling_known_values_and_refusals():
 
 
 def test_test_gain_and_s21():
-    assert model_fit.test_gain([0.04, 0.01, 0.02], [0.09, 0.0235, 0.046], 2.5) == pytest.approx(0.94)
+    # 23.5 mV of output for 10 mV of EMF over a1 = 2.5, with the output taken before the release
+    time = np.arange(0, 31e-9, 3.1e-12)
+    port2 = 0.0235 * np.sin(2 * np.pi * F0 * time + 0.4) * np.where(time > model_fit.RELEASE_TIME, 0.5, 1.0)
+    table = np.column_stack([time, port2, time, 0 * time + 0.01])
+    assert model_fit.test_gain(table, 2.5) == pytest.approx(0.94, rel=1e-4)
+    with pytest.raises(measure.InputError, match="four columns"):
+        model_fit.test_gain(table[:, :3], 2.5)
+    with pytest.raises(measure.InputError, match="span"):
+        model_fit.test_gain(table[: len(table) // 2], 2.5)
     assert model_fit.s21_db(0.02, 0.05) == pytest.approx(20 * math.log10(5))
     # arguments swapped give a loss, not a gain
     assert model_fit.s21_db(0.05, 0.02) == pytest.approx(20 * math.log10(0.8))
@@ -192,61 +200,75 @@ def test_two_tone_refuses_short_or_narrow_records():
         model_fit.two_tone_figures(record[:, :3])
 
 
-def edge_sweep(gain_db=14.0, test_gain_db=-0.3, tap=2.4, slope=0.04):
-    """Amplitudes and readings of a detector sweep from -35 to -20 dBm, with references for 12 and 16 dB."""
+def edge_sweep(gain_db=14.0, test_gain_db=-0.3, tap=2.4, slope=0.04, offset=0.03, under_read_db=0.0):
+    """EMFs, amplitudes and readings of a detector sweep from -35 to -20 dBm, and the references of parts of 12 and
+    16 dB. The sweep's amplitudes can be under-read, as at a coarse step, with the readings following them."""
     emf = np.array([model_fit.emf_of_dbm(level) for level in range(-35, -19, 3)])
-    gain = 10 ** (gain_db / 20) / 2 * 10 ** (test_gain_db / 20)
+    gain = 10 ** (gain_db / 20) / 2 * 10 ** ((test_gain_db - under_read_db) / 20)
     amplitude = gain * emf
     tester = model_fit.emf_of_dbm(model_fit.TESTER_DBM) * 10 ** (test_gain_db / 20) / 2
-    references = tuple(model_fit.detector_level(tester * 10 ** (edge / 20), tap, slope) for edge in (12.0, 16.0))
-    return amplitude, model_fit.detector_level(amplitude, tap, slope), references
+    references = tuple(model_fit.detector_level(tester * 10 ** (edge / 20), tap, slope, offset) for edge in (12.0, 16.0))
+    return emf, amplitude, model_fit.detector_level(amplitude, tap, slope, offset), references
 
 
 def test_screen_edges_known_answer():
-    amplitude, reading, references = edge_sweep()
-    edges = model_fit.screen_edges(amplitude, reading, references, -0.3)
+    emf, amplitude, reading, references = edge_sweep()
+    edges = model_fit.screen_edges(emf, amplitude, reading, references, 14.0)
     assert edges == pytest.approx((12.0, 16.0), abs=0.01)
     assert model_fit.edge_error_db(edges) < 0.01
-    # a test mode that loses 0.4 dB more than it claims moves both edges up by 0.4 dB
-    edges = model_fit.screen_edges(amplitude, reading, references, -0.7)
-    assert edges == pytest.approx((12.4, 16.4), abs=0.01)
-    assert model_fit.edge_error_db(edges) == pytest.approx(0.4, abs=0.01)
+    # a test mode that loses 0.4 dB more against the receive S21 moves both edges up by 0.4 dB
+    assert model_fit.screen_edges(emf, amplitude, reading, references, 14.4) == pytest.approx((12.4, 16.4), abs=0.01)
+    # and a part of 0.4 dB more gain in both modes reads the same edges
+    assert model_fit.screen_edges(emf * 10 ** (-0.4 / 20), amplitude, reading, references, 14.4) == pytest.approx(
+        (12.0, 16.0), abs=0.01)
     assert model_fit.edge_error_db((11.2, 16.3)) == pytest.approx(0.8)
 
 
+def test_screen_edges_step_correction():
+    # a sweep that under-reads the gain by 0.4 dB, as the 35 ps step does at ss_hot, gives the edges 0.4 dB high
+    # unless its correction is given
+    emf, amplitude, reading, references = edge_sweep(under_read_db=0.4)
+    assert model_fit.screen_edges(emf, amplitude, reading, references, 14.0) == pytest.approx((12.4, 16.4), abs=0.01)
+    assert model_fit.screen_edges(emf, amplitude, reading, references, 14.0, 0.4) == pytest.approx((12.0, 16.0),
+                                                                                                  abs=0.01)
+
+
 def test_screen_edges_swapped_fail():
-    amplitude, reading, (low, high) = edge_sweep()
+    emf, amplitude, reading, (low, high) = edge_sweep()
     with pytest.raises(measure.InputError, match="rise from the low edge"):
-        model_fit.screen_edges(amplitude, reading, (high, low), -0.3)
+        model_fit.screen_edges(emf, amplitude, reading, (high, low), 14.0)
     # readings that fall with the amplitude, as with vdet and vrep swapped, are refused too
     with pytest.raises(measure.InputError, match="must rise"):
-        model_fit.screen_edges(amplitude, -reading, (-high, -low), -0.3)
+        model_fit.screen_edges(emf, amplitude, -reading, (-high, -low), 14.0)
 
 
-@pytest.mark.parametrize("fault", ["short", "nan", "outside"])
+@pytest.mark.parametrize("fault", ["short", "nan", "outside", "s21"])
 def test_screen_edges_garbled_input_fails(fault):
-    amplitude, reading, references = edge_sweep()
+    emf, amplitude, reading, references = edge_sweep()
+    s21_db = 14.0
     if fault == "short":
-        amplitude, reading = amplitude[:2], reading[:2]
+        emf, amplitude, reading = emf[:2], amplitude[:2], reading[:2]
     elif fault == "nan":
         reading[2] = np.nan
-    else:
+    elif fault == "outside":
         references = (references[0], 2 * reading[-1])
+    else:
+        s21_db = math.nan
     with pytest.raises(measure.InputError):
-        model_fit.screen_edges(amplitude, reading, references, -0.3)
+        model_fit.screen_edges(emf, amplitude, reading, references, s21_db)
 
 
 def test_edge_figures_read_the_references(tmp_path):
-    amplitude, reading, (low, high) = edge_sweep()
-    points = np.column_stack([0 * amplitude, amplitude, reading])
+    emf, amplitude, reading, (low, high) = edge_sweep()
+    points = np.column_stack([emf, amplitude, reading])
     path = tmp_path / "refs.inc"
     path.write_text("* Tester references, generated by python3 -m bagwick.refs (make refs) at tt; do not edit.\n"
                     f".param vref_lo_mv={low * 1e3:.6f} vref_hi_mv={high * 1e3:.6f} vdet_stale=0.6\n")
-    figures = model_bench.edge_figures(points, -0.3, path)
+    figures = model_bench.edge_figures(points, 14.0, 0.0, path)
     assert (figures["edge_lo_db"], figures["edge_hi_db"]) == pytest.approx((12.0, 16.0), abs=0.01)
     # a missing or garbled references file fails rather than giving edges
     with pytest.raises(measure.InputError):
-        model_bench.edge_figures(points, -0.3, tmp_path / "none.inc")
+        model_bench.edge_figures(points, 14.0, 0.0, tmp_path / "none.inc")
     path.write_text(path.read_text().replace("vref_hi_mv=", "vref_hi_mv=x"))
     with pytest.raises(measure.InputError):
-        model_bench.edge_figures(points, -0.3, path)
+        model_bench.edge_figures(points, 14.0, 0.0, path)
