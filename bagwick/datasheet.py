@@ -31,12 +31,17 @@ MODEL_FIGURES = {
     "model_s21_db": "S21 of the model in Icarus (dB)",
     "s21_error_db": "difference (dB)",
     "nf_db": "NF at 2.44 GHz (dB)",
-    "test_gain_db": "test mode's gain, detector cleared, over receive mode's (dB)",
+    "test_gain_db": "test mode's gain at the smallest tone, over receive mode's (dB)",
+    "step_correction_db": "gain the sweep's 35 ps step loses against 3.1 ps (dB)",
     "detector_tap": "detector tap",
     "detector_slope_mv": "detector slope (mV)",
+    "detector_offset_mv": "detector offset (mV)",
     "detector_tau_ns": "hold time constant (ns)",
     "detector_error_mv": "model's detector against the transistors', worst (mV)",
 }
+
+
+EDGE_FIGURES = ["s21_db", "edge_lo_db", "edge_hi_db", "edge_error_db"]
 
 
 class DatasheetError(Exception):
@@ -121,6 +126,12 @@ def table(folder, run):
         "",
         *rst_table(["Figure", *corners], model),
         "",
+        "The screen's edges as receive gain, the S21 at which a part reads exactly at each reference with the",
+        "tester at -27 dBm, from the model bench of the same run:",
+        "",
+        *rst_table(["Corner", "S21 (dB)", "Low edge (dB)", "High edge (dB)", "Larger distance from 12 and 16 dB"],
+                   [[corner, *(f"{printed[corner][name]:.2f}" for name in EDGE_FIGURES)] for corner in corners]),
+        "",
     ]
     return "\n".join(text)
 
@@ -138,7 +149,7 @@ def model_figures(folder, corner):
                 figures[name.strip()] = float(value)
             except ValueError:
                 raise DatasheetError(f"{path}: {line.strip()!r} is not a figure") from None
-    missing = [name for name in MODEL_FIGURES if name not in figures]
+    missing = [name for name in [*MODEL_FIGURES, *EDGE_FIGURES] if name not in figures]
     if missing:
         raise DatasheetError(f"{path} lacks {', '.join(missing)}")
     return figures

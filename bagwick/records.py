@@ -12,7 +12,8 @@ from pathlib import Path
 
 LEVELS = ["-30.0", "-25.0"]
 TWO_TONE_FIGURES = ["tone_dbm", "output_dbm", "im3_dbc", "iip3_two_tone_dbm"]
-CROSSING_BENCHES = ["sparam", "noise", "chip"]
+CROSSING_BENCHES = ["sparam", "noise", "chip", "model"]
+EDGE_FIGURES = ["s21_db", "edge_lo_db", "edge_hi_db", "edge_error_db"]
 
 
 class RecordError(Exception):
@@ -45,7 +46,7 @@ def row_value(folder, row, where):
 
 def failure(folder):
     """The first error line of a run's logs, or a note that the run left none."""
-    for name in ("post.log", "run.log"):
+    for name in ("post.log", "run.log", "command.log"):
         path = Path(folder) / name
         if path.is_file():
             for line in path.read_text().splitlines():
@@ -86,8 +87,9 @@ def crossings(folder, out, commit):
     lines = [
         "# Crossings of process with the other ends of resistor and capacitor spread",
         "",
-        "Written by `make crossings` from `signoff sim bench/records.toml` of the benches sparam, noise and chip",
-        "(the inner test points, -14 and -12 dBm of output) at the crossing corners of bench/records.toml, on the",
+        "Written by `make crossings` from `signoff sim bench/records.toml` of the benches sparam, noise, chip",
+        "(the inner test points, -14 and -12 dBm of output) and model (the screen's edges as receive gain, row",
+        "screen_edges) at the crossing corners of bench/records.toml, on the",
         "extracted core. Each table is the sim's own spec/table.md, and every row of the sign-off is judged at",
         f"these corners too, so a row that fails here is listed as failed. Run on commit {commit}.",
         "",
@@ -102,7 +104,26 @@ def crossings(folder, out, commit):
                 lines += ["```", values.read_text().strip(), "```", ""]
         else:
             lines += [f"The sim of {bench} left no table: it did not run to its end.", ""]
+    lines += edge_table(folder / "model/spec/model")
     Path(out).write_text("\n".join(lines))
+
+
+def edge_table(folder):
+    """The edges as receive gain that the model bench printed at each crossing corner, or the reason there are none."""
+    lines = ["## Edges as receive gain", "",
+             "| Corner | S21 (dB) | Low edge (dB) | High edge (dB) | Larger distance from 12 and 16 dB |",
+             "|---|---|---|---|---|"]
+    corners = sorted(path.name for path in Path(folder).iterdir() if path.is_dir()) if Path(folder).is_dir() else []
+    if not corners:
+        return lines[:2] + ["The model bench left no run folders.", ""]
+    for corner in corners:
+        log = Path(folder) / corner / "command.log"
+        figures = printed(log) if log.is_file() else {}
+        if all(name in figures for name in EDGE_FIGURES):
+            lines.append(f"| {corner} | " + " | ".join(f"{figures[name]:.2f}" for name in EDGE_FIGURES) + " |")
+        else:
+            lines.append(f"| {corner} | failed: {failure(Path(folder) / corner)} | | | |")
+    return lines + [""]
 
 
 def main(arguments):

@@ -20,12 +20,14 @@ two-tone: build
 	mkdir -p doc/runs
 	$(PYTHON) -m bagwick.records two-tone $(RECORDS_RUN) doc/runs/two_tone.md "$(COMMIT)"
 
-# sparam, noise and the inner screen points where process meets the other end of the passives' spread
+# sparam, noise, the inner screen points and the screen's edges as receive gain where process meets the other
+# end of the passives' spread
 crossings: build
 	rm -rf $(RECORDS_RUN)/crossings
 	-signoff sim $(RECORDS) sparam --corner $(CROSSINGS) --out $(RECORDS_RUN)/crossings/sparam -j $(JOBS)
 	-signoff sim $(RECORDS) noise --corner $(CROSSINGS) --out $(RECORDS_RUN)/crossings/noise -j $(JOBS)
 	-signoff sim $(RECORDS) chip --corner $(CROSSINGS) --at out_dbm=-14,-12 --samples 0 --out $(RECORDS_RUN)/crossings/chip -j $(JOBS)
+	-signoff sim $(RECORDS) model --corner $(CROSSINGS) --out $(RECORDS_RUN)/crossings/model -j $(JOBS)
 	mkdir -p doc/runs
 	$(PYTHON) -m bagwick.records crossings $(RECORDS_RUN)/crossings doc/runs/crossings.md "$(COMMIT)"
 

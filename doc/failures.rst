@@ -255,3 +255,65 @@ Hold time constant at ss_hot
    is 27 to 32 ns and is 2% short of its level then, so the model's reading at the first strobe was 5 mV high
    at -6 dBm of output (model, ss_hot). The time constant now comes from the ratio of the readings at 20 and 120 ns, and the
    fit is made to the settled levels.
+
+Screen accuracy
+---------------
+
+The entries below were met while the screen's edges were brought to 12 and 16 dB of receive gain. Unless an
+entry names another run, its figures come from one bench at one corner on the extracted core.
+
+Gain under-read at the chip bench's step
+   With the trapezoidal rule at a 35 ps step (12 points a period) the transient loses gain against the
+   S-parameters, and the loss falls as the step squared. The test-mode output of the smallest sweep tone came
+   out 0.24 dB (tt), 0.46 dB (ss_hot and ss_cold) and 0.05 to 0.06 dB (ff) low against a 3.1 ps run, which
+   itself moves by under 0.01 dB from 6.15 ps (the detector sweep's deck cut to its first 31 ns). With the
+   tester at -27 dBm the chip run at ss_hot reached -14.42 dBm of output at 35 ps and -14.07 dBm at 17.5 ps,
+   and at ff_cold -11.74 and -11.72 dBm. The reading against the output amplitude moves by under 0.03 dB, so
+   the model bench takes its test-mode gain from a 3.1 ps run of the smallest tone and corrects the sweep's
+   gain by it, and the references are read at 12.3 ps. The tester-level rows stay at 35 ps, where a good part
+   reads low by most at ss_hot, next to the low edge.
+
+A 12.5 ps step on the clock's breakpoints
+   The first references at 12.5 ps stopped at 247 ns with a vanishing time step (tt and ff_hot, schematic).
+   12.5 ps divides the clock's 0.2 and 4.8 ns between breakpoints, so a step landed a rounding error short
+   of a falling edge. The references take 12.3 ps.
+
+Test-mode loss from the cleared detector
+   det_clear opened the detector's drain, and its channel, left in triode into a floating drain, loaded the
+   tank while the tester leveled. Against the receive mode at the same step the cleared test mode lost 0.37
+   (tt), 0.17 (ss_hot), 0.42 (ss_cold), 0.26 (ff_hot) and 0.30 dB (ff_cold), and the test mode after the
+   release 0.00 to 0.14 dB, so the tester leveled a part that was not the one the comparator read. The
+   drains now switch with the test path, the detector runs through the clear, and the clear opens the filter
+   after its first section. Those figures come from scratch runs of the receive path at 35 ps, which are not
+   kept in the project.
+
+Clear switch on the peak node rectified
+   A first try opened the filter with a switch at the peak node, where the whole tap swing sits across it,
+   and the switch rectified that swing through its own resistance, so the readings compressed at the high
+   edge (schematic, scratch runs not kept). The pass switches sit after the middle node, where the ripple is a
+   few millivolts.
+
+Hold still rising at the first strobe
+   At 7 to 8 uA the detector's output resistance, about n Ut / I, gave the hold a time constant of 32 ns at
+   ss_hot, and the reading was 0.95 mV (low edge) and 1.68 mV (high edge) short of its level at the first
+   strobe (schematic, scratch runs not kept). The current is doubled to 14 uA at tt, 11 uA at ss_hot, and
+   the fitted time constant there is 14.6 ns (model, ss_hot). The settled hold has a slower tail, and 120 ns
+   after the release the reading is 0.19 mV short at 99 mV, 0.36 mV at 136 mV and 0.67 mV at 193 mV (detector
+   sweep run to 400 ns at ss_hot, 35 ps), so SETTLE stays at 12 cycles.
+
+Detector fit at its bound
+   With three replica sink units the reading starts about 44 mV up at no signal, which the fit's
+   slope ln I0 could not follow. The slope ran to its 1 mV bound and the fit missed by 8.5 mV (model, tt,
+   schematic). The fit has an offset term now and misses by 0.14 mV.
+
+Latch without a defined state
+   The comparator's output latch is two cross-coupled NOR gates whose inputs both rest low between strobes,
+   so at the operating point it can take either state. The six ff_hot chip runs without mismatch found their
+   operating point only through ngspice's transient op. A third input on one gate resets the latch while
+   det_clear is high or the test path is off.
+
+Start on the clock edge
+   The tester raised start with a rising edge of clk, and in two of ten mismatch samples at ss_hot (seeds 2
+   and 6, scratch runs of the chip bench with the tester at -27 dBm) the sequencer took it an edge later. With
+   the run cut to end 5 ns after done, done never came and the part failed. start now rises on a falling edge
+   of clk.

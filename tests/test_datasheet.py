@@ -40,7 +40,7 @@ def test_missing_or_garbled_values_fail(tmp_path):
 def test_model_figures_must_all_be_printed(tmp_path):
     folder = tmp_path / "spec/model/tt"
     folder.mkdir(parents=True)
-    lines = [f"{name} = 1.5" for name in datasheet.MODEL_FIGURES]
+    lines = [f"{name} = 1.5" for name in [*datasheet.MODEL_FIGURES, *datasheet.EDGE_FIGURES]]
     (folder / "command.log").write_text("\n".join(lines) + "\n")
     assert datasheet.model_figures(tmp_path, "tt")["s21_error_db"] == 1.5
     (folder / "command.log").write_text("\n".join(lines[:-1]) + "\n")
@@ -68,3 +68,16 @@ def test_two_tone_record_names_a_failed_run(tmp_path):
     assert "| -30.0 | -15.60 | -62.1 | 1.04 | -0.56 | +1.60 |" in text
     assert "| -25.0 | failed:" in text
     assert "run on commit abc1234." in text
+
+
+def test_crossing_edges_table(tmp_path):
+    good = tmp_path / "ss_hot_passives_low"
+    good.mkdir()
+    (good / "command.log").write_text("s21_db = 14.7\nedge_lo_db = 12.1\nedge_hi_db = 16.2\nedge_error_db = 0.2\n")
+    broken = tmp_path / "ff_hot_low_supply"
+    broken.mkdir()
+    (broken / "command.log").write_text("bagwick.model_bench: ngspice failed in detector\n")
+    lines = records.edge_table(tmp_path)
+    assert "| ss_hot_passives_low | 14.70 | 12.10 | 16.20 | 0.20 |" in lines
+    assert any(line.startswith("| ff_hot_low_supply | failed: bagwick.model_bench: ngspice failed") for line in lines)
+    assert "The model bench left no run folders." in records.edge_table(tmp_path / "none")
