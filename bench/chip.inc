@@ -108,7 +108,9 @@ cpass pass 0 2f
 * 0.35 mV at -14 dBm, and the references are searched with the same settings. With KLU and this reltol
 * some mismatch samples stopped at the first step on the digital supply's current, so abstol is 10 pA.
 * The wake-up screen, whose step after the wait is set by the solver alone, keeps trtol at 1.
-.option klu reltol=3e-3 abstol=1e-11
+* One mismatch sample at ss_cold ran out of Newton iterations in every gmin step at the default itl1 of 100
+* and fell back to a transient op, so the operating point gets 1000.
+.option klu reltol=3e-3 abstol=1e-11 itl1=1000
 
 .control
 set num_threads=1

@@ -178,6 +178,145 @@ extracted core as it now stands (Rdegen 189 ohm, Lg 6.6 nH, M1's gate resistance
 bench's solver settings): vref_lo_mv = 76.261, vref_hi_mv = 148.755 and vdet_stale 0.6458 V, in 1 min 50 s
 for the five runs side by side.
 
+Screen accuracy
+---------------
+
+The screen exists to pass every part whose receive gain lies in 12 to 16 dB with the tester at -27 dBm, so
+its edges are judged as receive gain. The model bench prints edge_lo_db and edge_hi_db, the receive S21 at
+which a part reads exactly at each committed reference, and edge_error_db, the larger distance of the two
+from 12 and 16 dB (rows screen_edges, at most 0.75 dB at every corner, and screen_edges_stretch, 0.5 dB).
+Its detector sweep maps the tester's EMF to the test-mode output and the output to the first-strobe reading.
+A part whose receive gain is r times the simulated one reads at a reference when the sweep at r times the
+tester's EMF reaches the output at which the reading meets it, so the edge is S21 + 20 log10 r. In the CI run
+of commit 8628543 the edges lay at 11.93 to 13.18 dB (low) and 16.18 to 17.01 dB (high). Three causes added
+up, and each has its fix below.
+
+References at receive gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The references were read at the test-mode output of -15 and -11 dBm, so the test mode's loss at tt stayed
+in both edges. The refs bench now runs the receive path's S-parameters on the same netlist and sets the
+tester directly to -27 dBm plus each edge less the receive S21 at 2.44 GHz, so a part of exactly 12.00 and
+16.00 dB is read at its first strobe. At tt the extracted core's S21 is 14.41 dB, so the tester sits at
+-29.41 and -25.41 dBm, and the part's output reaches -15.15 and -11.12 dBm. The locked window rows still
+judge output levels, and their inner points now lie 1.15 dB above the low edge and 0.88 dB below the high
+one. The edges' runs take a 12.3 ps step, for the reason under Solver settings below.
+
+Test-mode loss
+~~~~~~~~~~~~~~
+
+In the first cut det_clear opened the detector's drain, and its channel, in triode into a floating drain,
+loaded the tank while the tester leveled, more than the running detector does. The drain switches now follow
+the test path, the detector and the first RC section run through the clear, and the clear opens each filter
+after its middle node (the pass switches xdetpass and xreppass), where only a few millivolts of ripple are
+left. The tank sees the same load while the tester levels as while the comparator reads. What is left is
+the running detector's own load, a conductance of about 2I/A at the tank together with the change of its
+source capacitance, which detunes the tank the most where the process leaves it furthest from 2.44 GHz.
+The tap and the detector device are as before and the pass switches sit after the first section, so nothing
+is added at the peak node, and the ratio of Ctap (22 x 22 um of MIM, about 1 pF) to the detector's input
+capacitance is the first cut's.
+
+.. list-table:: Test mode's gain over the receive mode's, smallest sweep tone (-35 dBm), extracted
+   :header-rows: 1
+
+   * - Corner
+     - At 3.1 ps (dB)
+     - Against tt (dB)
+     - At 6.15 ps (dB)
+     - At 12.5 ps (dB)
+   * - tt
+     - -0.231
+     - 0
+     - -0.235
+     - -0.252
+   * - ss_hot
+     - -0.423
+     - -0.192
+     - -0.432
+     - -0.471
+   * - ss_cold
+     - -0.411
+     - -0.180
+     - -0.420
+     - -0.459
+   * - ff_hot
+     - -0.094
+     - +0.137
+     - -0.094
+     - -0.095
+   * - ff_cold
+     - -0.077
+     - +0.154
+     - -0.077
+     - -0.076
+
+Each figure is the sweep's output during the clear over the receive mode's a1 of the same corner's tone
+sweep, from the model bench's deck cut to its smallest tone and its first 31 ns at each step (scratch runs
+on the drawn core of commit 536a4ca, not kept). The loss stays within 0.2 dB of its tt value at every
+corner, by 0.008 dB at ss_hot, so that corner has no room left. The model bench takes its test_gain_db from
+the same run at 3.1 ps.
+
+Temperature term
+~~~~~~~~~~~~~~~~
+
+At a fixed tank amplitude the detector's rectified level falls as temperature rises, because its log term
+grows with n Ut. The replica's sink is three units of the detector's, so vrep sits n Ut ln 3 lower, about
+44 mV at tt, and that rises with temperature too. On the schematic a ratio of 3 left the edges within 0.30 dB
+of 12 and 16 dB and a ratio of 2.5 within 0.28 dB, and 3 is kept because it is three whole units of the
+detector's own sink, which the layout can match. On the extracted core
+the reading at the output amplitude that gives each reference at tt moves from cold to hot as below (model
+bench's sweeps at 12.5 ps on the drawn core of commit 536a4ca).
+
+.. list-table:: First-strobe reading at a fixed output amplitude
+   :header-rows: 1
+
+   * - Edge
+     - ss_cold (mV)
+     - ss_hot (mV)
+     - ff_cold (mV)
+     - ff_hot (mV)
+   * - low, 55.2 mV of output
+     - 111.03
+     - 112.77
+     - 111.81
+     - 114.35
+   * - high, 87.9 mV of output
+     - 178.34
+     - 176.94
+     - 178.16
+     - 178.11
+
+The hot-cold difference is +1.7 and -1.4 mV at ss and +2.5 and 0.0 mV at ff, against a slope of about
+20 mV per dB at the edges, so the term is down to 0.13 dB or less. One ratio cannot null both edges, since
+the low edge is slightly over-compensated and the high edge slightly under.
+
+Hold settling
+~~~~~~~~~~~~~
+
+The detector's output resistance is about n Ut / I, so at 7 to 8 uA the hold took 32 ns at ss_hot and was
+still rising at the first strobe. The bias resistors are halved, which doubles the current to about 14 uA
+(tt), 11 uA (ss_hot) and 18.5 uA (ff). The fitted time constant at ss_hot is now 14.6 ns, but the settled
+hold has a slower tail. The sweep run on to 400 ns at ss_hot (35 ps, extracted, scratch run not kept) puts
+the shortfall 120 ns after the release at 0.05 mV for a 63 mV reading, 0.19 mV at 99 mV, 0.36 mV at
+136 mV, 0.67 mV at 193 mV and 1.23 mV at 279 mV. A good part at -27 dBm reads 120 to 130 mV at ss_hot and
+the high reference is 177.8 mV, so SETTLE stays at 12 cycles. At 100 ns the shortfall would be about
+0.8 mV at a good part and 1.5 mV near the high edge. The first strobe reads the references, so the references carry their own
+shortfall at tt.
+
+One extracted chip run at tt, -14 dBm of output, 35 ps, took 59 s before the change and 61 s after it,
+four runs side by side on eight cores.
+
+Good parts with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The binding aim is that a good part passes in every mismatch sample at the corners nearest the edges, the
+least gain at ss_hot (13.35 dB) and the largest at ff_cold (15.28 dB). The row tester_level_mismatch runs
+ten samples at each. In scratch runs of the chip bench (seeds 1 to 10, the tester at -27 dBm, extracted)
+margin_lo_mv at ss_hot ran from 5.0 to 15.4 mV and margin_hi_mv at ff_cold from -4.3 to -17.8 mV. Every
+sample passed, seeds 2 and 6 at ss_hot once start had been moved off the clock edge (Design failures, Screen
+accuracy), and the rest with start on the edge. These spreads
+carry the gain's own spread with mismatch as well as the detector's offset.
+
 Enable in power-down
 --------------------
 
@@ -241,7 +380,21 @@ failed gmin and source stepping and was found by ngspice's transient op, which s
 initial solution of the -13 dBm run (its run.log) has the comparator's output latch, two cross-coupled NOR gates, resolved with state
 at 1.976 V and state_b at 0 V, and no node near a metastable level. Such a latch has two stable points and, with
 no mismatch, no reason to take either, which is the likely cause; the samples with mismatch converged by gmin
-stepping. The first strobe overwrites that state, and every row of those runs was met.
+stepping. The first strobe overwrites that state, and every row of those runs was met. The latch now has a
+reset, a third input on one of its gates, held while det_clear is high or the test path is off, so its state
+is defined at the operating point.
+
+The 35 ps bound under-reads the amplifier's gain, because the trapezoidal rule's error on a 2.44 GHz tone
+at 12 points a period falls only as the step squared. It hardly moves a reading at a leveled output (the
+table above), but it moves the output that a fixed tester level reaches. With the tester at -27 dBm on the
+extracted core the output was -12.92 dBm at 35 ps and -12.72 dBm at 12.3 ps at tt, -14.42 and -14.07 dBm at
+35 and 17.5 ps at ss_hot, and -11.74 and -11.72 dBm at ff_cold (scratch runs of the chip bench, not kept).
+The references are therefore read at 12.3 ps, where the remaining error at tt is a few hundredths of a dB.
+12.5 ps would divide the clock's 0.2 and 4.8 ns between breakpoints, and a run stopped on a vanishing step at
+one of them. The tester-level rows stay at 35 ps, where a good part at ss_hot, the corner nearest the low
+edge, reads 0.4 dB low and is judged more strictly, and where the error at ff_cold, nearest the high edge, is
+0.02 dB. The model bench's sweep stays at 35 ps too and is corrected by a 3.1 ps run of its smallest tone
+(Screen accuracy above).
 
 Screen after wake-up
 --------------------

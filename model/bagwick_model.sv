@@ -8,17 +8,17 @@
 // extracted core (signoff sim signoff/bagwick.toml model --corner tt).
 module bagwick_model #(
     // amplifier, from the single-tone sweep: y = A1 x + A3 x^3 on the port's open-circuit voltage
-    parameter real A1 = 2.6343,
-    parameter real A3 = -9.996,
+    parameter real A1 = 2.6288,
+    parameter real A3 = -7.956,
     parameter real NF_DB = 1.373,
     parameter bit NOISE = 1'b1,
     // test mode: the output with the detector cleared, over the receive mode's
-    parameter real TEST_GAIN = 0.9484,
+    parameter real TEST_GAIN = 0.9737,
     // detector, vdet - vrep = OFFSET + SLOPE ln I0(TAP A / SLOPE) on that output amplitude A
-    parameter real DETECTOR_TAP = 2.5251,
-    parameter real DETECTOR_SLOPE = 0.04554,
-    parameter real DETECTOR_OFFSET = 0.0,
-    parameter real DETECTOR_TAU_NS = 17.58,
+    parameter real DETECTOR_TAP = 2.3758,
+    parameter real DETECTOR_SLOPE = 0.04609,
+    parameter real DETECTOR_OFFSET = 0.04447,
+    parameter real DETECTOR_TAU_NS = 11.38,
     // comparator, referred to its input; a plate returning to the holds pulls them by KICK of the distance
     parameter real OFFSET_V = 0.0,
     parameter real COMPARATOR_NOISE_V = 0.0,
