@@ -7,10 +7,16 @@ COMMIT names the tree that the sims ran on (make takes `git describe --always --
 """
 
 import csv
+import math
 import sys
 from pathlib import Path
 
-LEVELS = ["-30.0", "-25.0"]
+import numpy as np
+
+from . import measure, model_fit
+
+LEVELS = [-35.0, -30.0, -25.0]
+TWO_TONE_CORNERS = ["tt", "ff_cold"]
 TWO_TONE_FIGURES = ["tone_dbm", "output_dbm", "im3_dbc", "iip3_two_tone_dbm"]
 CROSSING_BENCHES = ["sparam", "noise", "chip"]
 
@@ -45,7 +51,7 @@ def row_value(folder, row, where):
 
 def failure(folder):
     """The first error line of a run's logs, or a note that the run left none."""
-    for name in ("post.log", "run.log"):
+    for name in ("post.log", "command.log", "run.log"):
         path = Path(folder) / name
         if path.is_file():
             for line in path.read_text().splitlines():
@@ -54,31 +60,146 @@ def failure(folder):
     return "the run left no figures and no error line"
 
 
+def im3_slope(lower, upper):
+    """Rise of the third-order product's output power per dB of tone between two levels' figures.
+
+    A product of clean third order rises 3 dB a dB. The product's power is the weaker fundamental's output
+    power less its rejection, so compression of the fundamental is counted too."""
+    try:
+        low, high = ([float(figures[name]) for name in ("tone_dbm", "output_dbm", "im3_dbc")]
+                     for figures in (lower, upper))
+    except KeyError as missing:
+        raise RecordError(f"a level lacks its figure {missing}") from None
+    except (TypeError, ValueError):
+        raise RecordError("a level's figures are not numbers") from None
+    if not all(math.isfinite(value) for value in low + high):
+        raise RecordError("a level's figures are not finite")
+    if high[0] - low[0] < 0.1:
+        raise RecordError(f"the levels {low[0]:g} and {high[0]:g} dBm do not rise")
+    return ((high[1] + high[2]) - (low[1] + low[2])) / (high[0] - low[0])
+
+
+def short_step_share(time, window=model_fit.TWO_TONE_WINDOW):
+    """Share of the solver's steps within the fitted window that are under 0.9 of the longest one.
+
+    The deck caps the step, and the products are only clean while the cap sets nearly every step. Steps
+    chosen by the solver's error control follow the beat of the tones and make a false product."""
+    time = np.asarray(time, float)
+    if time.ndim != 1 or not np.all(np.isfinite(time)):
+        raise RecordError("the record's time is not one column of numbers")
+    chosen = time[(time >= window[0]) & (time <= window[1] * (1 + 1e-9))]
+    if len(chosen) < 3 or chosen[0] > window[0] * (1 + 1e-6) or chosen[-1] < window[1] * (1 - 1e-6):
+        raise RecordError(f"the record does not span {window[0] * 1e9:g} to {window[1] * 1e9:g} ns")
+    steps = np.diff(chosen)
+    if np.any(steps <= 0):
+        raise RecordError("the record's time does not rise")
+    return float(np.mean(steps < 0.9 * steps.max()))
+
+
+def level_figures(run, level):
+    """The two-tone figures that one level's post step printed, checked against the level it was run at."""
+    log = Path(run) / "post.log"
+    if not log.is_file():
+        raise RecordError(failure(run))
+    figures = printed(log)
+    missing = [name for name in TWO_TONE_FIGURES if name not in figures]
+    if missing:
+        raise RecordError(f"post.log lacks {', '.join(missing)}; {failure(run)}")
+    if not all(math.isfinite(figures[name]) for name in TWO_TONE_FIGURES):
+        raise RecordError("post.log gives a figure that is not finite")
+    if abs(figures["tone_dbm"] - level) > 0.01:
+        raise RecordError(f"post.log gives a tone of {figures['tone_dbm']:g} dBm, run at {level:g} dBm")
+    try:
+        time = measure.read_columns(Path(run) / "two_tone.txt", 4)[:, 0]
+    except measure.InputError as error:
+        raise RecordError(str(error)) from None
+    return dict(figures, short_steps=short_step_share(time))
+
+
+def cubic_fit_iip3(folder, corner):
+    """The iip3 row of a model bench sim at one corner, and why it is missing (empty when it is there).
+
+    A model bench that stopped after its receive deck left no row, and then the cubic fit is taken from its
+    single-tone sweep with the bench's own fit."""
+    value = row_value(folder, "iip3", corner)
+    if value is not None:
+        return value, ""
+    run = Path(folder) / "spec/model" / corner
+    reason = failure(run)
+    try:
+        tone = measure.read_columns(run / "receive/tone.txt", 2)
+        a1, a3 = measure.cubic_fit(tone[:, 0], tone[:, 1])
+    except measure.InputError as error:
+        raise RecordError(f"the model bench gave no iip3 ({reason}) and no sweep to fit ({error})") from None
+    return measure.iip3_dbm(a1, a3), reason
+
+
 def two_tone(folder, out, commit):
+    """Writes the two-tone record and returns the number of levels, slopes and fits that gave no figure."""
     folder = Path(folder)
-    fit = row_value(folder / "model_tt", "iip3", "tt")
+    failures = 0
     lines = [
-        "# Two-tone IIP3 at tt",
+        "# Two-tone IIP3",
         "",
-        "Written by `make two-tone` from `signoff sim bench/records.toml two_tone --corner tt --at tone_dbm=-30,-25`",
+        "Written by `make two-tone` from `signoff sim bench/records.toml two_tone "
+        f"--corner {','.join(TWO_TONE_CORNERS)} --at tone_dbm={','.join(f'{level:g}' for level in LEVELS)}`",
         "(two tones 10 MHz apart at 2.435 and 2.445 GHz, each at the level given, on the extracted core) and",
-        "`signoff sim bench/records.toml model --corner tt` for the cubic fit of the single-tone sweep,",
-        f"run on commit {commit}.",
+        f"`signoff sim bench/records.toml model --corner {','.join(TWO_TONE_CORNERS)}` for the cubic fit of the",
+        f"single-tone sweep, run on commit {commit}.",
         "",
-        "| Tone level (dBm) | Output a tone (dBm) | IM3 (dBc) | IIP3, two tones (dBm) | IIP3, cubic fit (dBm) | Difference (dB) |",
-        "|---|---|---|---|---|---|",
+        "The IM3 slope is the rise of the stronger third-order product's output power per dB of tone since the",
+        "previous row. A product of clean third order rises 3.0 dB a dB. Short steps are the",
+        "share of the solver's steps in the fitted 200 ns that are under 0.9 of the deck's cap. They must stay",
+        "near zero, because steps that follow the tones' beat make a false product.",
     ]
-    for level in LEVELS:
-        run = folder / "two_tone/spec/two_tone" / f"tt_tone_dbm_{level}"
-        figures = printed(run / "post.log") if (run / "post.log").is_file() else {}
-        fit_text = f"{fit:.2f}" if fit is not None else "no figure (the model bench failed)"
-        if all(name in figures for name in TWO_TONE_FIGURES):
+    for corner in TWO_TONE_CORNERS:
+        try:
+            fit, fit_note = cubic_fit_iip3(folder / "model", corner)
+            fit_text = f"{fit:.2f} (sweep only)" if fit_note else f"{fit:.2f}"
+        except RecordError as error:
+            fit, fit_note, fit_text = None, "", f"no figure: {error}"
+            failures += 1
+        if fit_note:
+            failures += 1
+        lines += [
+            "",
+            f"## {corner}",
+            "",
+            "| Tone level (dBm) | Output a tone (dBm) | IM3 (dBc) | IM3 slope (dB/dB) | IIP3, two tones (dBm) "
+            "| IIP3, cubic fit (dBm) | Difference (dB) | Short steps (%) |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        previous = None
+        for level in LEVELS:
+            run = folder / "two_tone/spec/two_tone" / f"{corner}_tone_dbm_{level:.1f}"
+            try:
+                figures = level_figures(run, level)
+            except RecordError as error:
+                failures += 1
+                lines.append(f"| {level:.1f} | failed: {error} | | | | {fit_text} | | |")
+                previous = None
+                continue
+            if level == LEVELS[0]:
+                slope = ""
+            elif previous is None:
+                failures += 1
+                slope = "no slope: the level above failed"
+            else:
+                try:
+                    slope = f"{im3_slope(previous, figures):.2f}"
+                except RecordError as error:
+                    failures += 1
+                    slope = f"no slope: {error}"
             difference = f"{figures['iip3_two_tone_dbm'] - fit:+.2f}" if fit is not None else ""
             lines.append(f"| {figures['tone_dbm']:.1f} | {figures['output_dbm']:.2f} | {figures['im3_dbc']:.1f} | "
-                         f"{figures['iip3_two_tone_dbm']:.2f} | {fit_text} | {difference} |")
-        else:
-            lines.append(f"| {level} | failed: {failure(run)} | | | {fit_text} | |")
+                         f"{slope} | {figures['iip3_two_tone_dbm']:.2f} | {fit_text} | {difference} | "
+                         f"{100 * figures['short_steps']:.1f} |")
+            previous = figures
+        if fit_note:
+            lines += ["", f"The cubic fit at {corner} is that of the model bench's receive sweep alone, because the",
+                      f"bench gave no iip3 row: {fit_note}"]
     Path(out).write_text("\n".join(lines + [""]))
+    return failures
 
 
 def crossings(folder, out, commit):
@@ -110,7 +231,11 @@ def main(arguments):
     if len(arguments) != 4 or arguments[0] not in writers or not arguments[3].strip():
         print("usage: python3 -m bagwick.records {two-tone,crossings} FOLDER OUT COMMIT", file=sys.stderr)
         return 2
-    writers[arguments[0]](arguments[1], arguments[2], arguments[3])
+    failures = writers[arguments[0]](arguments[1], arguments[2], arguments[3])
+    if failures:
+        print(f"bagwick.records: {failures} figures of the record are missing; {arguments[2]} names them",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -12,11 +12,13 @@ endif
 
 .PHONY: two-tone crossings touchstone datasheet
 
-# IIP3 of a two-tone transient at tt beside the cubic fit of the model bench
+# IIP3 of a two-tone transient at tt and ff_cold beside the cubic fit of the model bench
+TWO_TONE_CORNERS := tt,ff_cold
+
 two-tone: build
-	rm -rf $(RECORDS_RUN)/two_tone $(RECORDS_RUN)/model_tt
-	-signoff sim $(RECORDS) two_tone --corner tt --at tone_dbm=-30,-25 --out $(RECORDS_RUN)/two_tone -j 2
-	-signoff sim $(RECORDS) model --corner tt --out $(RECORDS_RUN)/model_tt
+	rm -rf $(RECORDS_RUN)/two_tone $(RECORDS_RUN)/model $(RECORDS_RUN)/model_tt
+	-signoff sim $(RECORDS) two_tone --corner $(TWO_TONE_CORNERS) --at tone_dbm=-35,-30,-25 --out $(RECORDS_RUN)/two_tone -j 2
+	-signoff sim $(RECORDS) model --corner $(TWO_TONE_CORNERS) --out $(RECORDS_RUN)/model -j 2
 	mkdir -p doc/runs
 	$(PYTHON) -m bagwick.records two-tone $(RECORDS_RUN) doc/runs/two_tone.md "$(COMMIT)"
 

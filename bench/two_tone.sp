@@ -15,7 +15,9 @@ Bagwick two-tone intermodulation, 2.435 and 2.445 GHz
 * current into it adds a second EMF to port 1's.
 isecond 0 source_noise sin(0 {sqrt(8*50*1e-3*pwr(10, tone_dbm/10))/50} 2.445e9)
 
-* tight tolerances, because the third-order products sit 50 to 60 dB under the tones
+* tolerances
+* The products sit 45 to 70 dB under the tones. Keep reltol at 1e-5, because a tighter one lets the
+* error control cut the step under the tran line's 5 ps cap, and that makes a false product.
 .option reltol=1e-5 abstol=1e-12 vntol=1e-7
 
 .control
@@ -24,7 +26,10 @@ save v(port2)
 let tone_emf = sqrt(8*50*1e-3*10^(tone_dbm_set/10))
 alter @vport1[sin] = [ 0 $&tone_emf 2.435e9 ]
 * 20 ns to settle, then 200 ns: whole periods of both tones and both products
-tran 10p 220n 0 10p
+* The step is held at 5 ps (82 a period) so that the cap sets nearly every step. Steps chosen by the
+* error control follow the 10 MHz beat, and the trapezoidal rule's error then lands on 2f1-f2 and
+* 2f2-f1. With a 10 ps cap that false product was 63 dB under the tones at -30 dBm.
+tran 5p 220n 0 5p
 let emf = 0*time + tone_emf
 wrdata two_tone.txt v(port2) emf
 .endc

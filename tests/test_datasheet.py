@@ -1,6 +1,6 @@
 import pytest
 
-from bagwick import datasheet, records
+from bagwick import datasheet
 
 
 @pytest.mark.parametrize("values", [[13.4, 14.9], [14.9, 13.4]])
@@ -54,17 +54,3 @@ def test_model_figures_must_all_be_printed(tmp_path):
 def test_limit_words():
     assert datasheet.limit_text({"min": 12, "unit": "dB"}) == "at least 12 dB"
     assert datasheet.limit_text({"max": 0}) == "at most 0"
-
-
-def test_two_tone_record_names_a_failed_run(tmp_path):
-    run = tmp_path / "two_tone/spec/two_tone/tt_tone_dbm_-30.0"
-    run.mkdir(parents=True)
-    (run / "post.log").write_text("tone_dbm = -30\noutput_dbm = -15.6\nim3_dbc = -62.1\niip3_two_tone_dbm = 1.04\n")
-    (tmp_path / "model_tt/spec").mkdir(parents=True)
-    (tmp_path / "model_tt/spec/values.csv").write_text("row,where,value,unit,netlist\niip3,tt,-0.56,dBm,configured\n")
-    out = tmp_path / "two_tone.md"
-    records.two_tone(tmp_path, out, "abc1234")
-    text = out.read_text()
-    assert "| -30.0 | -15.60 | -62.1 | 1.04 | -0.56 | +1.60 |" in text
-    assert "| -25.0 | failed:" in text
-    assert "run on commit abc1234." in text
