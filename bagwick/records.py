@@ -18,6 +18,10 @@ from . import measure, model_fit
 LEVELS = [-35.0, -30.0, -25.0]
 TWO_TONE_CORNERS = ["tt", "ff_cold"]
 TWO_TONE_FIGURES = ["tone_dbm", "output_dbm", "im3_dbc", "iip3_two_tone_dbm"]
+
+# the settle of bench/two_tone.sp, and the 200 ns fitted after it
+TWO_TONE_SETTLE = 120e-9
+FITTED = (TWO_TONE_SETTLE, TWO_TONE_SETTLE + model_fit.TWO_TONE_WINDOW[1] - model_fit.TWO_TONE_WINDOW[0])
 CROSSING_BENCHES = ["sparam", "noise", "chip"]
 
 
@@ -56,7 +60,7 @@ def failure(folder):
         if path.is_file():
             for line in path.read_text().splitlines():
                 if "error" in line.lower() or "fail" in line.lower():
-                    return line.strip()[:120]
+                    return line.strip().replace(f"{Path.cwd()}/", "")[:160]
     return "the run left no figures and no error line"
 
 
@@ -79,7 +83,21 @@ def im3_slope(lower, upper):
     return ((high[1] + high[2]) - (low[1] + low[2])) / (high[0] - low[0])
 
 
-def short_step_share(time, window=model_fit.TWO_TONE_WINDOW):
+def two_tone_figures(table):
+    """model_fit's two-tone figures of a record that settles for TWO_TONE_SETTLE before its 200 ns.
+
+    model_fit fits 20 to 220 ns, so the record's time is moved back by the longer settle first."""
+    table = np.array(table, float)
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise measure.InputError("the two-tone record needs four columns")
+    if table[0, 0] > FITTED[0] or table[-1, 0] < FITTED[1] * (1 - 1e-9):
+        raise measure.InputError(f"the record does not span {FITTED[0] * 1e9:g} to {FITTED[1] * 1e9:g} ns")
+    shift = TWO_TONE_SETTLE - model_fit.TWO_TONE_WINDOW[0]
+    table[:, [0, 2]] -= shift
+    return model_fit.two_tone_figures(table)
+
+
+def short_step_share(time, window=FITTED):
     """Share of the solver's steps within the fitted window that are under 0.9 of the longest one.
 
     The deck caps the step, and the products are only clean while the cap sets nearly every step. Steps
@@ -87,9 +105,9 @@ def short_step_share(time, window=model_fit.TWO_TONE_WINDOW):
     time = np.asarray(time, float)
     if time.ndim != 1 or not np.all(np.isfinite(time)):
         raise RecordError("the record's time is not one column of numbers")
-    chosen = time[(time >= window[0]) & (time <= window[1] * (1 + 1e-9))]
-    if len(chosen) < 3 or chosen[0] > window[0] * (1 + 1e-6) or chosen[-1] < window[1] * (1 - 1e-6):
+    if len(time) < 3 or time[0] > window[0] or time[-1] < window[1] * (1 - 1e-9):
         raise RecordError(f"the record does not span {window[0] * 1e9:g} to {window[1] * 1e9:g} ns")
+    chosen = time[(time >= window[0]) & (time <= window[1] * (1 + 1e-9))]
     steps = np.diff(chosen)
     if np.any(steps <= 0):
         raise RecordError("the record's time does not rise")
@@ -144,13 +162,14 @@ def two_tone(folder, out, commit):
         "Written by `make two-tone` from `signoff sim bench/records.toml two_tone "
         f"--corner {','.join(TWO_TONE_CORNERS)} --at tone_dbm={','.join(f'{level:g}' for level in LEVELS)}`",
         "(two tones 10 MHz apart at 2.435 and 2.445 GHz, each at the level given, on the extracted core) and",
-        f"`signoff sim bench/records.toml model --corner {','.join(TWO_TONE_CORNERS)}` for the cubic fit of the",
-        f"single-tone sweep, run on commit {commit}.",
+        f"`signoff sim bench/records.toml model --corner {','.join(TWO_TONE_CORNERS)}` for the cubic fit of",
+        f"the single-tone sweep, run on commit {commit}.",
         "",
         "The IM3 slope is the rise of the stronger third-order product's output power per dB of tone since the",
-        "previous row. A product of clean third order rises 3.0 dB a dB. Short steps are the",
-        "share of the solver's steps in the fitted 200 ns that are under 0.9 of the deck's cap. They must stay",
-        "near zero, because steps that follow the tones' beat make a false product.",
+        "previous row. A product of clean third order rises 3.0 dB a dB. The tones are fitted over 200 ns after",
+        f"{TWO_TONE_SETTLE * 1e9:.0f} ns of settling. Short steps are the share of the solver's steps there that are",
+        "under 0.9 of the deck's cap. They must stay near zero, because steps that follow the tones' beat make",
+        "a false product.",
     ]
     for corner in TWO_TONE_CORNERS:
         try:
@@ -196,8 +215,8 @@ def two_tone(folder, out, commit):
                          f"{100 * figures['short_steps']:.1f} |")
             previous = figures
         if fit_note:
-            lines += ["", f"The cubic fit at {corner} is that of the model bench's receive sweep alone, because the",
-                      f"bench gave no iip3 row: {fit_note}"]
+            lines += ["", f"The cubic fit at {corner} is that of the model bench's receive sweep alone, because",
+                      f"the bench gave no iip3 row: {fit_note}"]
     Path(out).write_text("\n".join(lines + [""]))
     return failures
 

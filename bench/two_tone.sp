@@ -25,11 +25,13 @@ set num_threads=1
 save v(port2)
 let tone_emf = sqrt(8*50*1e-3*10^(tone_dbm_set/10))
 alter @vport1[sin] = [ 0 $&tone_emf 2.435e9 ]
-* 20 ns to settle, then 200 ns: whole periods of both tones and both products
+* 120 ns to settle, then 200 ns: whole periods of both tones and both products
+* At -25 dBm the products take about 120 ns to settle. The IIP3 fitted over 20 to 220 ns was
+* 0.1 dB low at tt and 0.15 dB low at ff_cold. bagwick.records fits the 200 ns after the settle.
 * The step is held at 5 ps (82 a period) so that the cap sets nearly every step. Steps chosen by the
 * error control follow the 10 MHz beat, and the trapezoidal rule's error then lands on 2f1-f2 and
 * 2f2-f1. With a 10 ps cap that false product was 63 dB under the tones at -30 dBm.
-tran 5p 220n 0 5p
+tran 5p 320n 0 5p
 let emf = 0*time + tone_emf
 wrdata two_tone.txt v(port2) emf
 .endc

@@ -36,27 +36,58 @@ def test_im3_slope_refuses_bad_figures(lower, upper, fault):
 
 
 def test_short_step_share_known_answers():
-    assert records.short_step_share(np.arange(0, 221e-9, 5e-12)) == 0.0
+    assert records.short_step_share(np.arange(0, 321e-9, 5e-12)) == 0.0
+    # the solver's samples seldom fall on the window's edges
+    assert records.short_step_share(np.concatenate([[0], np.arange(1.3e-12, 321e-9, 5e-12)])) == 0.0
     time = np.concatenate([[0], np.cumsum([2.5e-12] * 100 + [5e-12] * 200)])
     assert records.short_step_share(time, (0, time[-1])) == pytest.approx(1 / 3)
 
 
 @pytest.mark.parametrize("time, fault", [
-    (np.arange(0, 120e-9, 5e-12), "does not span"),
-    (np.arange(30e-9, 221e-9, 5e-12), "does not span"),
-    (np.concatenate([np.arange(0, 100e-9, 5e-12), np.arange(99e-9, 221e-9, 5e-12)]), "does not rise"),
-    (np.where(np.arange(0, 221e-9, 5e-12) > 50e-9, np.nan, 1.0), "not one column"),
+    (np.arange(0, 221e-9, 5e-12), "does not span"),
+    (np.arange(130e-9, 321e-9, 5e-12), "does not span"),
+    (np.concatenate([np.arange(0, 200e-9, 5e-12), np.arange(199e-9, 321e-9, 5e-12)]), "does not rise"),
+    (np.where(np.arange(0, 321e-9, 5e-12) > 50e-9, np.nan, 1.0), "not one column"),
 ])
 def test_short_step_share_refuses_bad_records(time, fault):
     with pytest.raises(records.RecordError, match=fault):
         records.short_step_share(time)
 
 
+def cubic_record(a1, a3, emf, stop=320e-9, step=10e-12):
+    low, high = model_fit.TWO_TONES
+    time = np.arange(0, stop + step, step)
+    x = emf * (np.cos(2 * np.pi * low * time) + np.cos(2 * np.pi * high * time + 0.7))
+    y = a1 * x + a3 * x**3
+    return np.column_stack([time, y, time, 0 * time + emf])
+
+
+def test_two_tone_figures_after_the_settle():
+    # y = a1 x + a3 x^3 far below compression: the single-tone formula's IIP3
+    emf = model_fit.emf_of_dbm(-50)
+    figures = records.two_tone_figures(cubic_record(2.6, -10.0, emf))
+    assert figures["tone_dbm"] == pytest.approx(-50, abs=1e-9)
+    assert figures["iip3_two_tone_dbm"] == pytest.approx(measure.iip3_dbm(2.6, -10.0), abs=0.01)
+    # a cubic term four times as strong for the first 100 ns is not seen
+    record = cubic_record(2.6, -10.0, emf)
+    early = record[:, 0] < 100e-9
+    record[early, 1] = cubic_record(2.6, -40.0, emf)[early, 1]
+    assert records.two_tone_figures(record)["iip3_two_tone_dbm"] == pytest.approx(figures["iip3_two_tone_dbm"],
+                                                                                   abs=0.01)
+
+
+def test_two_tone_figures_refuse_a_record_without_the_settle():
+    with pytest.raises(measure.InputError, match="span 120 to 320 ns"):
+        records.two_tone_figures(cubic_record(2.6, -10.0, 0.01, stop=220e-9))
+    with pytest.raises(measure.InputError, match="four columns"):
+        records.two_tone_figures(cubic_record(2.6, -10.0, 0.01)[:, :3])
+
+
 def write_level(folder, corner, level, text, step=50e-12):
     run = folder / "two_tone/spec/two_tone" / f"{corner}_tone_dbm_{level:.1f}"
     run.mkdir(parents=True)
     (run / "post.log").write_text(text)
-    time = np.arange(0, 221e-9, step)
+    time = np.concatenate([[0], np.arange(step / 3, 321e-9, step)])
     np.savetxt(run / "two_tone.txt", np.column_stack([time, 0 * time, time, 0 * time + 0.01]))
 
 
