@@ -21,7 +21,8 @@ TWO_TONE_FIGURES = ["tone_dbm", "output_dbm", "im3_dbc", "iip3_two_tone_dbm"]
 
 # the settle of bench/two_tone.sp, and the 200 ns fitted after it
 TWO_TONE_SETTLE = 120e-9
-FITTED = (TWO_TONE_SETTLE, TWO_TONE_SETTLE + model_fit.TWO_TONE_WINDOW[1] - model_fit.TWO_TONE_WINDOW[0])
+TWO_TONE_FITTED = (TWO_TONE_SETTLE,
+                   TWO_TONE_SETTLE + model_fit.TWO_TONE_WINDOW[1] - model_fit.TWO_TONE_WINDOW[0])
 CROSSING_BENCHES = ["sparam", "noise", "chip"]
 
 
@@ -90,14 +91,15 @@ def two_tone_figures(table):
     table = np.array(table, float)
     if table.ndim != 2 or table.shape[1] != 4:
         raise measure.InputError("the two-tone record needs four columns")
-    if table[0, 0] > FITTED[0] or table[-1, 0] < FITTED[1] * (1 - 1e-9):
-        raise measure.InputError(f"the record does not span {FITTED[0] * 1e9:g} to {FITTED[1] * 1e9:g} ns")
+    start, stop = TWO_TONE_FITTED
+    if table[0, 0] > start or table[-1, 0] < stop * (1 - 1e-9):
+        raise measure.InputError(f"the record does not span {start * 1e9:g} to {stop * 1e9:g} ns")
     shift = TWO_TONE_SETTLE - model_fit.TWO_TONE_WINDOW[0]
     table[:, [0, 2]] -= shift
     return model_fit.two_tone_figures(table)
 
 
-def short_step_share(time, window=FITTED):
+def short_step_share(time, window=TWO_TONE_FITTED):
     """Share of the solver's steps within the fitted window that are under 0.9 of the longest one.
 
     The deck caps the step, and the products are only clean while the cap sets nearly every step. Steps

@@ -226,30 +226,67 @@ Linearity
 ---------
 
 IIP3 is the model's figure, from the cubic term fitted to a single-tone sweep of the transistors (see
-doc/model.rst). ``make two-tone`` checks it at tt with two tones 10 MHz apart on the extracted core.
+doc/model.rst). ``make two-tone`` checks it with two tones 10 MHz apart on the extracted core at tt and at
+ff_cold, where the fit's IIP3 is least. The IM3 slope is the rise of the third-order product per dB of tone
+from the previous level, 3.0 for a product of clean third order.
 
-.. list-table:: Two tones at tt, from doc/runs/two_tone.md (``make two-tone`` run on commit ba04a72, extracted core)
+.. list-table:: Two tones, from doc/runs/two_tone.md (``make two-tone`` run on commit 7b5e71c, extracted core)
    :header-rows: 1
 
-   * - Level a tone (dBm)
+   * - Corner
+     - Level a tone (dBm)
      - Output a tone (dBm)
      - IM3 (dBc)
+     - IM3 slope (dB/dB)
      - IIP3, two tones (dBm)
      - IIP3, cubic fit (dBm)
-   * - -30
+   * - tt
+     - -35
+     - -20.60
+     - -68.3
+     -
+     - -0.83
+     - -0.56
+   * - tt
+     - -30
      - -15.61
-     - -62.1
-     - 1.04
+     - -57.4
+     - 3.18
+     - -1.28
      - -0.56
-   * - -25
+   * - tt
+     - -25
      - -10.65
-     - -47.5
-     - -1.27
+     - -47.0
+     - 3.08
+     - -1.50
      - -0.56
+   * - ff_cold
+     - -35
+     - -19.74
+     - -63.7
+     -
+     - -3.13
+     - -1.66
+   * - ff_cold
+     - -30
+     - -14.77
+     - -53.6
+     - 3.02
+     - -3.18
+     - -1.66
+   * - ff_cold
+     - -25
+     - -9.84
+     - -44.3
+     - 2.86
+     - -2.86
+     - -1.66
 
-The two-tone IIP3 falls by 2.3 dB from -30 to -25 dBm a tone, as the fifth-order terms that the cubic fit
-leaves out begin to count, and the fit's figure lies between the two. Against the specification's -12 dBm
-every one of them leaves 10 dB or more.
+The two-tone IIP3 lies 0.3 to 0.9 dB under the fit at tt and 1.2 to 1.5 dB under it at ff_cold, because the
+products of two tones are stronger than the compression of one implies (doc/model.rst). The model bench
+stopped at its detector deck in that run, so the fit is that of its receive sweep, as the record notes.
+Against the specification's -12 dBm every figure leaves more than 8 dB.
 
 Notes on the figures
 --------------------

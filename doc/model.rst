@@ -77,11 +77,108 @@ at the five corners in the same copy).
 Two-tone check
 --------------
 
-The cubic fit sees one tone. ``make two-tone`` runs two tones 10 MHz apart (2.435 and 2.445 GHz) at -30 and
--25 dBm each on the extracted core at tt, and records IIP3 from the third-order products beside the cubic
-fit's, in doc/runs/two_tone.md. The single-tone sweep reaches -15 dBm, so the fit averages the compression
-over a range that the two tones at -25 dBm enter only at their peaks, and the two differ by about a dB in
-either direction.
+The cubic fit sees one tone. ``make two-tone`` runs two tones 10 MHz apart (2.435 and 2.445 GHz) at -35, -30
+and -25 dBm each on the extracted core at tt and ff_cold, and records the IIP3 from the stronger third-order
+product against the weaker fundamental beside the model bench's cubic fit at the same corner, in
+doc/runs/two_tone.md. It also gives the IM3 slope, the rise of the product per dB of tone from one level to
+the next, which is 3.0 for a product of clean third order. The datasheet lists the figures. In the run of
+commit 7b5e71c the slopes were 3.18 and 3.08 at tt and 3.02 and 2.86 at ff_cold, and the target took 14
+minutes with two cores, of which the six two-tone runs took about 10.5. In that run the model bench stopped
+at its detector deck, whose nodes the drawn core of that commit lacks, so the record takes the cubic fit from
+the bench's receive sweep with the bench's own fit and marks it.
+
+Step and settle
+~~~~~~~~~~~~~~~
+
+The products lie 45 to 70 dB under the tones, so the solver's own error must stay well below that. The bench
+used to cap the step at 10 ps, and ngspice's error control then chose most of the steps itself. Their
+density rose and fell by about 11 % with the 10 MHz beat of the tones, so the trapezoidal rule's error was
+modulated at the beat and landed on 2f1 - f2 and 2f2 - f1. At -30 dBm that false product was 63 dB under
+the tones and nearly opposite the real one. The record of commit ba04a72 read -62.1 dBc and an IIP3 of
+1.04 dBm there, and its IM3 slope to -25 dBm comes out at 3.9.
+
+We ran the -30 dBm point at tt with one setting changed at a time, on the same extracted core, in copies of
+the deck that are not kept. The products were fitted over the 100 ns after a 20 ns settle, except in the first
+and last rows.
+
+.. list-table:: Two tones at -30 dBm at tt, one setting changed at a time
+   :header-rows: 1
+
+   * - Run
+     - Median step (ps)
+     - IM3 (dBc)
+     - IIP3 (dBm)
+   * - 10 ps cap, reltol 1e-5 (the old bench, 200 ns fitted)
+     - 6.8
+     - -62.05
+     - 1.03
+   * - 10 ps cap, reltol 1e-6
+     - 3.1
+     - -58.39
+     - -0.81
+   * - 10 ps cap, trtol 1
+     - 3.4
+     - -58.64
+     - -0.68
+   * - 10 ps cap, Gear
+     - 4.6
+     - -65.03
+     - 2.51
+   * - 5 ps cap
+     - 5.0
+     - -57.45
+     - -1.28
+   * - 5 ps cap, reltol 1e-6
+     - 3.1
+     - -58.34
+     - -0.83
+   * - 3, 2 or 1 ps cap
+     - 3.0, 2.0, 1.0
+     - -57.38
+     - -1.31
+   * - 5 ps cap, 420 ns, 200 to 400 ns fitted
+     - 5.0
+     - -57.44
+     - -1.28
+
+Only a cap below the steps that the error control wants moved the product to its limit. A tighter reltol or
+trtol shortens the steps but leaves them following the beat, and Gear's method was worse still. The bench
+now caps the step at 5 ps. The record gives the share of steps under the cap, which is below 1 % at -35 and
+-30 dBm and about 11 % at -25 dBm. At -25 dBm a 2 ps run agreed with the 5 ps one within 0.07 dB at both
+corners, and at -35 dBm at tt within 0.01 dB.
+
+The settle and the record length did not matter at -30 dBm. The first and last 100 ns of the record agreed
+within 0.01 dB, and so did 200 to 400 ns of a longer run. At -25 dBm the products settle more slowly. In
+820 ns runs, the IIP3 fitted over 200 ns starting at 20, 50, 80, 100 and 120 ns read -1.61, -1.82, -1.86,
+-1.57 and -1.50 dBm at tt, and every later start gave -1.50 to -1.52 dBm. At ff_cold the same starts gave
+-3.01 to -3.09 dBm up to 100 ns and -2.85 to -2.86 dBm from 120 ns on. The bench therefore settles for 120 ns
+before its 200 ns record.
+
+Two tones against the cubic fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The iip3 row judges the cubic fit of one tone's compression. For a memoryless cubic, the compression of one
+tone and the products of two come from the same a3 and give the same IIP3. The extracted core does not behave
+like that, and the two-tone IIP3 is the lower at every level, by 0.3 to 0.9 dB at tt and 1.2 to 1.5 dB at
+ff_cold.
+
+The main reason is that the products are stronger than one tone's compression implies. We ran one tone at
+2.44 GHz through the same deck (the second tone off, 5 ps cap, at tt, not kept). It compressed by 0.0055 dB
+at -30 dBm and 0.018 dB at -25 dBm, and a cubic fit of -50 to -25 dBm gives 1.82 dBm, while the products of
+two tones at those levels give -1.28 and -1.50 dBm. Two tones make terms that one tone cannot, for example
+second-order products at the 10 MHz difference and near 4.9 GHz that mix with the tones again, and one tone's
+compression includes its shift of the operating point at DC. We have not split these terms apart. Moving
+the tones to 4 MHz apart (2.438 and 2.442 GHz, -30 dBm, tt) changed the IIP3 only from -1.28 to -1.20 dBm, so
+whatever acts at the difference frequency is much the same at 4 and 10 MHz. Tones closer than that, nearer
+the bias loop's first pole, were not run.
+
+The model bench's sweep hides part of the gap, because it reaches -15 dBm, where higher-order compression is
+large, and the least-squares cubic follows that point. Refitting the same sweep without it gives 1.57 dBm
+instead of -0.56 dBm at tt, and -1.04 instead of -1.66 dBm at ff_cold. That is why the fit lands within a dB
+of the two-tone figure at tt. Higher orders also act on the products. At tt the slopes above 3 mean that the
+two-tone IIP3 falls as the level rises, and at ff_cold it stays near -3 dBm. The specification defines IIP3 by
+the cubic fit, so the iip3 row stands. For intermodulation the two-tone figure is the one to quote, and it
+still leaves more than 8 dB to the specification's -12 dBm.
 
 Limits
 ------

@@ -86,10 +86,10 @@ caught: the inductor's loss and the degeneration inductor in pH by the S21 and S
 pins by the power-down current, and the votes left uncleared by the sequencer's bench (89 failed checks). The
 drawn core is 1.21e5 um2 (figure of the same run). `signoff/pending` holds no row.
 
-Records made by make targets run on commit ba04a72, not by CI: the two-tone IIP3 at tt
-(doc/runs/two_tone.md, 1.04 dBm at -30 dBm a tone and -1.27 dBm at -25 dBm, beside the fit's -0.56 dBm), the
-crossings of process and passives (doc/runs/crossings.md, every row met, the least screen margin 0.28 mV at
-ff_hot with high passives) and the wake-up screen at every corner (doc/runs/wake_chip.md, recorded and committed with 45b90ed).
+Records made by make targets, not by CI: the two-tone IIP3 at tt and ff_cold (doc/runs/two_tone.md, run on
+commit 7b5e71c, -0.83 to -1.50 dBm at tt beside the fit's -0.56 dBm, and -2.86 to -3.18 dBm at ff_cold beside
+its -1.66 dBm), and, run on commit ba04a72, the crossings of process and passives (doc/runs/crossings.md,
+every row met, the least screen margin 0.28 mV at ff_hot with high passives) and the wake-up screen at every corner (doc/runs/wake_chip.md, recorded and committed with 45b90ed).
 The plots are from the same CI run (made by `make datasheet`) and the drawn core (made by `make layout-plot`).
 
 ![S21, S11 and NF over the corners](doc/img/corners_receive.png)
@@ -115,7 +115,7 @@ Other targets:
 | `make refs` | searches the tester references again on the extracted core at tt into bench/refs.inc |
 | `make wake` | the wake-up screen at every corner, into doc/runs/wake_chip.md |
 | `make crossings` | sparam, noise and the inner screen points where process meets the other end of the passives' spread, into doc/runs/crossings.md |
-| `make two-tone` | a two-tone IIP3 at tt beside the model's cubic fit, into doc/runs/two_tone.md |
+| `make two-tone` | a two-tone IIP3 at tt and ff_cold beside the model's cubic fit, into doc/runs/two_tone.md (14 minutes on two cores) |
 | `make touchstone` | Touchstone files of the receive path at every corner, into build/touchstone/ |
 | `make datasheet RUN="..."` | the datasheet's plots and table from the run folder of a finished `signoff run` |
 | `make flow` | the sequencer through the kit's OpenROAD flow into build/flow/ (doc/flow.rst) |
