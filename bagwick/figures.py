@@ -8,13 +8,13 @@
 
 import sys
 
-from . import measure, records
+from . import measure, model_fit
 
 READERS = {
     "sparam": lambda path: measure.sparam_figures(*measure.read_touchstone(path)),
     "noise": lambda path: measure.noise_figures(measure.read_columns(path, 2)),
     "tone": lambda path: measure.tone_figures(measure.read_columns(path, 2)),
-    "two_tone": lambda path: records.two_tone_figures(measure.read_columns(path, 4)),
+    "two_tone": lambda path: model_fit.two_tone_figures(measure.read_columns(path, 4)),
 }
 
 

@@ -211,7 +211,8 @@ def read_model_output(text):
 
 
 TWO_TONES = (2.435e9, 2.445e9)
-TWO_TONE_WINDOW = (20e-9, 220e-9)
+# the two-tone bench settles for 120 ns, which the products at -25 dBm a tone need, and records 200 ns
+TWO_TONE_WINDOW = (120e-9, 320e-9)
 
 
 def tone_amplitudes(time, values, frequencies, window):

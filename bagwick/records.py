@@ -19,10 +19,7 @@ LEVELS = [-35.0, -30.0, -25.0]
 TWO_TONE_CORNERS = ["tt", "ff_cold"]
 TWO_TONE_FIGURES = ["tone_dbm", "output_dbm", "im3_dbc", "iip3_two_tone_dbm"]
 
-# the settle of bench/two_tone.sp, and the 200 ns fitted after it
-TWO_TONE_SETTLE = 120e-9
-TWO_TONE_FITTED = (TWO_TONE_SETTLE,
-                   TWO_TONE_SETTLE + model_fit.TWO_TONE_WINDOW[1] - model_fit.TWO_TONE_WINDOW[0])
+TWO_TONE_SETTLE, _ = TWO_TONE_FITTED = model_fit.TWO_TONE_WINDOW
 CROSSING_BENCHES = ["sparam", "noise", "chip", "model"]
 EDGE_FIGURES = ["s21_db", "edge_lo_db", "edge_hi_db", "edge_error_db"]
 
@@ -83,21 +80,6 @@ def im3_slope(lower, upper):
     if high[0] - low[0] < 0.1:
         raise RecordError(f"the levels {low[0]:g} and {high[0]:g} dBm do not rise")
     return ((high[1] + high[2]) - (low[1] + low[2])) / (high[0] - low[0])
-
-
-def two_tone_figures(table):
-    """model_fit's two-tone figures of a record that settles for TWO_TONE_SETTLE before its 200 ns.
-
-    model_fit fits 20 to 220 ns, so the record's time is moved back by the longer settle first."""
-    table = np.array(table, float)
-    if table.ndim != 2 or table.shape[1] != 4:
-        raise measure.InputError("the two-tone record needs four columns")
-    start, stop = TWO_TONE_FITTED
-    if table[0, 0] > start or table[-1, 0] < stop * (1 - 1e-9):
-        raise measure.InputError(f"the record does not span {start * 1e9:g} to {stop * 1e9:g} ns")
-    shift = TWO_TONE_SETTLE - model_fit.TWO_TONE_WINDOW[0]
-    table[:, [0, 2]] -= shift
-    return model_fit.two_tone_figures(table)
 
 
 def short_step_share(time, window=TWO_TONE_FITTED):

@@ -169,7 +169,7 @@ def test_model_follows_its_equations(tmp_path):
 
 def two_tone_record(a1, a3, emf, step=10e-12):
     low, high = model_fit.TWO_TONES
-    time = np.arange(0, 221e-9, step)
+    time = np.arange(0, 321e-9, step)
     x = emf * (np.cos(2 * np.pi * low * time) + np.cos(2 * np.pi * high * time + 0.7))
     y = a1 * x + a3 * x**3
     return np.column_stack([time, y, time, 0 * time + emf])

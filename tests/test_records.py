@@ -65,22 +65,22 @@ def cubic_record(a1, a3, emf, stop=320e-9, step=10e-12):
 def test_two_tone_figures_after_the_settle():
     # y = a1 x + a3 x^3 far below compression: the single-tone formula's IIP3
     emf = model_fit.emf_of_dbm(-50)
-    figures = records.two_tone_figures(cubic_record(2.6, -10.0, emf))
+    figures = model_fit.two_tone_figures(cubic_record(2.6, -10.0, emf))
     assert figures["tone_dbm"] == pytest.approx(-50, abs=1e-9)
     assert figures["iip3_two_tone_dbm"] == pytest.approx(measure.iip3_dbm(2.6, -10.0), abs=0.01)
     # a cubic term four times as strong for the first 100 ns is not seen
     record = cubic_record(2.6, -10.0, emf)
     early = record[:, 0] < 100e-9
     record[early, 1] = cubic_record(2.6, -40.0, emf)[early, 1]
-    assert records.two_tone_figures(record)["iip3_two_tone_dbm"] == pytest.approx(figures["iip3_two_tone_dbm"],
+    assert model_fit.two_tone_figures(record)["iip3_two_tone_dbm"] == pytest.approx(figures["iip3_two_tone_dbm"],
                                                                                    abs=0.01)
 
 
 def test_two_tone_figures_refuse_a_record_without_the_settle():
     with pytest.raises(measure.InputError, match="span 120 to 320 ns"):
-        records.two_tone_figures(cubic_record(2.6, -10.0, 0.01, stop=220e-9))
+        model_fit.two_tone_figures(cubic_record(2.6, -10.0, 0.01, stop=220e-9))
     with pytest.raises(measure.InputError, match="four columns"):
-        records.two_tone_figures(cubic_record(2.6, -10.0, 0.01)[:, :3])
+        model_fit.two_tone_figures(cubic_record(2.6, -10.0, 0.01)[:, :3])
 
 
 def write_level(folder, corner, level, text, step=50e-12):
