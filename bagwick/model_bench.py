@@ -8,6 +8,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -15,12 +16,33 @@ from . import measure, model_fit, ngspice, refs
 
 RECEIVE = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/receive_small_signal.inc", "bench/tone.inc"]
 DETECTOR = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/detector_sweep.inc"]
+GAIN = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/test_gain.inc"]
+LEVELS = 6
 MODEL = ["model/bagwick_model.sv", "bench/model_tb.sv"]
 
 
-def simulate(folder, header, netlist, parts, title):
-    ngspice.write_command_deck(folder, title, header, netlist, parts)
+def simulate(folder, header, netlist, parts, title, control=None):
+    ngspice.write_command_deck(folder, title, header, netlist, parts, control)
     ngspice.run(folder)
+
+
+def simulate_all(folder, header, netlist):
+    """The receive deck, the fine-step gain run and the sweep's levels, side by side with one ngspice thread each,
+    and the levels joined in order into detector/detector.txt."""
+    detector = folder / "detector"
+    runs = [(folder / "receive", RECEIVE, "model bench, receive mode", None),
+            (detector / "gain", GAIN, "model bench, test-mode gain", None)]
+    runs += [(detector / f"level_{index}", DETECTOR, f"model bench, detector level {index}", f".param sweep_level={index}")
+             for index in range(LEVELS)]
+    with ThreadPoolExecutor(len(runs)) as pool:
+        list(pool.map(lambda run: simulate(run[0], header, netlist, run[1], run[2], run[3]), runs))
+    try:
+        table = "".join((detector / f"level_{index}" / "detector.txt").read_text() for index in range(LEVELS))
+        gain = (detector / "gain" / "test_gain.txt").read_text()
+    except OSError as error:
+        raise measure.InputError(f"a run of the detector left no table: {error}") from None
+    (detector / "detector.txt").write_text(table)
+    (detector / "test_gain.txt").write_text(gain)
 
 
 def fit(receive, detector):
@@ -97,8 +119,7 @@ def main():
         return 2
     header, netlist, folder = paths
     try:
-        simulate(folder / "receive", header, netlist, RECEIVE, "model bench, receive mode")
-        simulate(folder / "detector", header, netlist, DETECTOR, "model bench, detector sweep")
+        simulate_all(folder, header, netlist)
         parameters, s21_db, points, step_correction_db = fit(folder / "receive", folder / "detector")
         tones = run_model(folder / "model", parameters)
         edges = edge_figures(points, s21_db, step_correction_db)

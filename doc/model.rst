@@ -42,7 +42,8 @@ Fit
 ---
 
 ``python3 -m bagwick.model_bench`` is the command bench model. It simulates the extracted core at its own
-corner through the netlist that signoff gives it, in two decks:
+corner through the netlist that signoff gives it, in eight decks run side by side with one ngspice thread
+each (the receive deck, the fine-step gain run and one deck for each of the sweep's six levels):
 
 - Receive mode: S-parameters and .noise at 2.43 to 2.45 GHz, and a single-tone sweep at 2.44 GHz from
   -40 to -15 dBm available in seven steps. a1 and a3 are the least-squares fit of the fundamental to
@@ -52,7 +53,7 @@ corner through the netlist that signoff gives it, in two decks:
   which is how the chip bench's tester levels the output. The hold is then read 20 ns and 120 ns (the
   sequencer's twelve SETTLE cycles at 100 MHz) after the release. The ratio of the two readings gives the
   time constant, and T, S and O are the least-squares fit of the equation above to the settled levels.
-  Ahead of the sweep the smallest tone runs for 31 ns at 3.1 ps. Its output over a1 is TEST_GAIN, and its
+  The smallest tone also runs on its own for 31 ns at 3.1 ps. Its output over a1 is TEST_GAIN, and its
   output over the sweep's own at that tone is step_correction_db, the gain that the 35 ps step loses
   (0.24 dB at tt and 0.46 dB at ss_hot on the extracted core, 0.05 dB at ff).
 

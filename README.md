@@ -37,9 +37,10 @@ The datasheet (doc/datasheet.rst) gives the sequences and every figure per corne
 | clk, rst_n, start | in | tester clock (10 to 100 MHz), reset (active low) and start of a screen |
 | done, pass | out | screen finished; gain inside the window |
 
-The references are design values, committed in `bench/refs.inc`. `make refs` searches them on the chip bench at
-tt with the drawn core extracted, at exactly -15.00 and -11.00 dBm of output, and they are then held at every
-corner. The refs row of the sign-off reruns the search and holds the committed values within 1 mV of it.
+The references are design values, committed in `bench/refs.inc`. `make refs` reads them on the chip bench at tt
+with the drawn core extracted, as the first-strobe readings of parts whose receive gain is exactly 12.00 and
+16.00 dB: the tester is set to -27 dBm plus each edge less the receive S21 at tt. They are then held at every
+corner. The refs row of the sign-off reads them again and holds the committed values within 1 mV of it.
 
 ## Results
 
@@ -112,9 +113,9 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout`, `make layout-plot` | draws the core into build/layout/ (seconds); remakes doc/img/core.png |
-| `make refs` | searches the tester references again on the extracted core at tt into bench/refs.inc |
+| `make refs` | reads the tester references again on the extracted core at tt into bench/refs.inc |
 | `make wake` | the wake-up screen at every corner, into doc/runs/wake_chip.md |
-| `make crossings` | sparam, noise and the inner screen points where process meets the other end of the passives' spread, into doc/runs/crossings.md |
+| `make crossings` | sparam, noise, the inner screen points and the screen's edges as receive gain where process meets the other end of the passives' spread, into doc/runs/crossings.md |
 | `make two-tone` | a two-tone IIP3 at tt and ff_cold beside the model's cubic fit, into doc/runs/two_tone.md (14 minutes on two cores) |
 | `make touchstone` | Touchstone files of the receive path at every corner, into build/touchstone/ |
 | `make datasheet RUN="..."` | the datasheet's plots and table from the run folder of a finished `signoff run` |
