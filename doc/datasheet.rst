@@ -95,7 +95,7 @@ ba04a72, and a screen started 10 us after pdn falls gave the right pass bit at e
 
 Screen. The tester:
 
-1. holds vref_cm at 0.5 V, vref_lo at vref_cm + 76.26 mV and vref_hi at vref_cm + 148.76 mV (the committed
+1. holds vref_cm at 0.5 V, vref_lo at vref_cm + 112.26 mV and vref_hi at vref_cm + 177.82 mV (the committed
    references of bench/refs.inc, the same at every corner, each fed through 1 kohm in the testbench),
 2. lowers pdn, raises test_en and waits 10 us (test_en may also rise before pdn falls, at no cost in
    power-down),

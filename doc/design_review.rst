@@ -226,8 +226,9 @@ first four cases and the last two are covered now, and the low-gain cases wait f
    * - The comparator's output latch had no defined state while the test path was idle, and the six ff_hot
        chip runs without mismatch found their operating point only through ngspice's transient op.
      - serious
-     - The latch is reset while det_clear is high or the test path is off.
-     - every chip run's log, read for the transient-op note
+     - The latch is reset while det_clear is high or the test path is off, and the chip bench gives the
+       operating point 1000 Newton iterations a step.
+     - the sign-off's notes, which name a bench whose operating point needed the transient op
    * - The two-tone record's IM3 rose 3.9 dB per dB from -30 to -25 dBm a tone, so its -30 dBm point was not
        clean third order.
      - minor

@@ -150,12 +150,13 @@ votes, done 35 edges after start, and det_clear high with strobe and ref_sel low
 The bench ends itself with $finish and prints checks and failures, with one line for each failed check. A
 watchdog ends it after 20000 cycles without the count, so that a hung screen reads as a broken run.
 
-With the model's defaults, the fit at tt on the extracted core, the detector reads 76.5 mV at -15 dBm and
-148.0 mV at -11 dBm at the first strobe, against vref_lo of 76.26 mV and vref_hi of 148.76 mV (run below), so
-in the model both edge levels lie just inside the window. The quiet part passes at both, with all five low
-votes above and all five high votes below. The noisy part gives mixed votes at both edges (low votes 00100,
-10101 and 01000 at -15 dBm, high votes 00001, 01110 and 00001 at -11 dBm), and those screens are the ones
-that test the majority.
+With the model's defaults, the fit at tt on the extracted core, the detector reads 113.8 mV at -15 dBm and
+180.2 mV at -11 dBm at the first strobe, against vref_lo of 112.26 mV and vref_hi of 177.82 mV (run below).
+The references stand for receive gains of 12 and 16 dB, which reach -15.15 and -11.12 dBm of output at tt, so
+in the model -15 dBm lies just inside the window and -11 dBm just outside it. The quiet part passes at
+-15 dBm with all five low votes above, and fails at -11 dBm with all five high votes above. The noisy part
+gives mixed votes at both edges (low votes 00101, 10101 and 01001 at -15 dBm, high votes 10001, 01110 and
+00001 at -11 dBm), and those screens are the ones that test the majority.
 
 Reset test
 ~~~~~~~~~~
@@ -171,8 +172,8 @@ line for each.
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/bagwick.toml sequencer --corner tt --out build/signoff/sequencer`` on commit
-c86d315, its logs sequencer_tb.log and sequencer_reset_tb.log:
+From ``signoff sim signoff/bagwick.toml sequencer --corner tt`` on the tree of commit 289623e, its logs
+sequencer_tb.log and sequencer_reset_tb.log:
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +187,7 @@ c86d315, its logs sequencer_tb.log and sequencer_reset_tb.log:
    * - done after start
      - 35 rising edges in every screen
    * - wrong single votes of the noisy part at -13 dBm
-     - 5 of 160, every pass bit right
+     - 8 of 160, every pass bit right
 
 The planted fault tests/faults/sequencer_votes_not_cleared.patch leaves the vote counter uncleared after the
 low edge, so the high edge counts on from the low edge's votes. In the faults check of the CI run of commit

@@ -5,9 +5,11 @@ The gain screen reads the load tank with a peak detector and its replica, and a 
 difference of their hold nodes (vdet - vrep) against the bench reference (vref - vref_cm). The sequencer
 strobes the comparator five times at each window edge and takes the majority. This note covers the parts of
 the path that set how well those readings hold: the hold capacitors, the references, the enable in
-power-down, and a screen started straight after wake-up. The figures come from the schematic with its
-estimated wire loads unless a run is named as extracted. Runs of the first cut use its own references
-(vref_lo_mv 78.47, vref_hi_mv 149.94) and the others the schematic's new ones (78.383 and 149.053).
+power-down, the screen's accuracy as receive gain, and a screen started straight after wake-up. The figures
+come from the schematic with its estimated wire loads unless a run is named as extracted. The sections on the
+plate kick, settling and margins describe the detector before its accuracy work (7 to 8 uA, one replica sink
+unit), and their runs of the first cut use its own references (vref_lo_mv 78.47, vref_hi_mv 149.94) and the
+others the schematic's new ones (78.383 and 149.053). Screen accuracy gives the detector as it now is.
 
 Hold capacitors and the plate kick
 ----------------------------------
@@ -163,20 +165,22 @@ References
 ----------
 
 The references vref_lo and vref_hi are design values and live in bench/refs.inc, which is committed. The
-refs bench of signoff (`python3 -m bagwick.refs`) builds chip decks on the netlist that signoff simulates,
-with the references replaced by placeholders, and levels them to 0.3 dB either side of each edge. Each
-reference is vdet - vrep at the first strobe, interpolated to exactly -15.00 and -11.00 dBm. The first strobe
-is the only one that comes before any plate has moved the hold nodes, and later strobes would carry the kick
-of the placeholders. A run at -8 dBm gives the hold level that the stale bench starts from. The bench writes
-its own refs.inc and prints drift_mv, the larger distance of its two references from the committed ones, and
-the row refs_current holds that under 1 mV at tt. `make refs` runs the bench at tt and copies its refs.inc
-over bench/refs.inc.
+refs bench of signoff (`python3 -m bagwick.refs`) runs the receive path's S-parameters on the netlist that
+signoff simulates, then builds chip decks on the same netlist with the references replaced by placeholders.
+Each reference is vdet - vrep at the first strobe of a part whose receive gain is exactly at its edge: the
+tester is set to -27 dBm plus 12 or 16 dB less the receive S21 at 2.44 GHz, and those two runs take a 12.3 ps
+step. The first strobe is the only one that comes before any plate has moved the hold nodes, and later
+strobes would carry the kick of the placeholders. A run leveled to -8 dBm of output gives the hold level that
+the stale bench starts from. The bench writes its own refs.inc, with the S21 and each run's tester level,
+output and reading in its comments, and prints drift_mv, the larger distance of its two references from the
+committed ones. The row refs_current holds that under 1 mV at tt. `make refs` runs the bench at tt and copies
+its refs.inc over bench/refs.inc.
 
-On the schematic with the ten-unit holds `make refs` gave vref_lo_mv = 78.383 and vref_hi_mv = 149.053
-(vdet_stale 0.6461 V), 0.09 and 0.89 mV below the first cut's values. The committed values come from the
-extracted core as it now stands (Rdegen 189 ohm, Lg 6.6 nH, M1's gate resistance of 4.69 ohm and the chip
-bench's solver settings): vref_lo_mv = 76.261, vref_hi_mv = 148.755 and vdet_stale 0.6458 V, in 1 min 50 s
-for the five runs side by side.
+The first cut's references were read at -15.00 and -11.00 dBm of output, interpolated between runs 0.3 dB
+either side: 76.261 and 148.755 mV on the extracted core. The committed values now come from the extracted
+core of the screen as it stands (receive S21 14.411 dB at tt, the tester at -29.411 and -25.411 dBm):
+vref_lo_mv = 112.264, vref_hi_mv = 177.819 and vdet_stale 0.6033 V, in 2 min 40 s for the three runs side by
+side. The low part's output reached -15.153 dBm and the high part's -11.121 dBm.
 
 Screen accuracy
 ---------------
