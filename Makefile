@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all install build layout layout-plot refs macro wake test pytest signoff sizing clean
+.PHONY: all install build layout layout-plot refs macro wake wake-record test pytest signoff sizing clean
 
 all: install build macro
 
@@ -43,9 +43,13 @@ WAKE_RUN := build/signoff/wake
 wake: build
 	rm -rf $(WAKE_RUN)
 	-signoff sim signoff/bagwick.toml wake_chip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out $(WAKE_RUN) -j $(JOBS)
+	$(MAKE) wake-record COMMIT="$(COMMIT)"
+
+# the record of the last make wake, from its run folder
+wake-record:
 	mkdir -p doc/runs
 	{ echo "# wake_chip at every corner"; echo; \
-	  echo "Written by \`make wake\` (\`signoff sim signoff/bagwick.toml wake_chip\` at the five corners, extracted core) from the run's spec/table.md. CI runs the row at ss_cold alone."; \
+	  echo "Written by \`make wake\` (\`signoff sim signoff/bagwick.toml wake_chip\` at the five corners, extracted core) from the run's spec/table.md, run on commit $(COMMIT). CI runs the row at ss_cold alone."; \
 	  echo; cat $(WAKE_RUN)/spec/table.md; echo; echo '```'; cat $(WAKE_RUN)/spec/values.csv; echo '```'; } > doc/runs/wake_chip.md
 
 test: pytest signoff

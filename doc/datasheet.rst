@@ -90,8 +90,8 @@ Sequences
 Wake-up. After pdn falls, wait at least 10 us before the first screen or before relying on the gain. The gate
 of M1 charges the board's DC block through the 43 kohm gate-bias resistor, and the bias loop starts from
 zero. The bias settled within 0.5 mV in 4.7 us at the slowest corner (ss_cold) in the CI run of commit
-ba04a72, and a screen started 10 us after pdn falls gave the right pass bit at every corner
-(doc/runs/wake_chip.md, recorded by ``make wake`` and committed with 45b90ed).
+4b7cba4, and a screen started 10 us after pdn falls gave the right pass bit at every corner
+(doc/runs/wake_chip.md, recorded by ``make wake`` on commit 8a3f916).
 
 Screen. The tester:
 
@@ -108,8 +108,14 @@ to 34, and done rises with pass at edge 35. At 100 MHz done comes 340 to 350 ns 
 is the majority of three of five votes at each edge: above the low edge and below the high edge. A start
 while a screen runs is ignored, and test_en falling returns the sequencer to idle with done low.
 
-With the output 3 dB either side of each window edge (-18, -14, -12 and -8 dBm at rfout), the pass bit was
-right at every corner, and at ss_cold, ff_hot and ss_hot with ten mismatch samples each.
+The references stand for parts of exactly 12.00 and 16.00 dB of receive gain with the tester at -27 dBm:
+they are the first-strobe readings of such parts at tt, whose output then reaches -15.15 and -11.12 dBm.
+Taken as receive gain at each corner, the edges lie at 11.71 to 12.28 dB and 15.87 to 16.24 dB (the table of
+edges under Electrical characteristics), at most 0.29 dB from 12 and 16 dB. A good part, whose S21 runs from
+13.35 dB (ss_hot) to 15.28 dB (ff_cold), passed with the tester at -27 dBm at every corner and in every one
+of ten mismatch samples at ss_hot and ff_cold. With the output 3 dB either side of each window edge (-18,
+-14, -12 and -8 dBm at rfout), the pass bit was right at every corner, and at ss_cold, ff_hot and ss_hot with
+ten mismatch samples each. All of these are from the CI run of commit 4b7cba4.
 
 Electrical characteristics
 --------------------------
@@ -135,7 +141,7 @@ Electrical characteristics
 
 .. figure:: img/core.png
 
-   The drawn core (bagwick_core, 1.21e5 um2 in the core sign-off of the CI run of commit ba04a72), from
+   The drawn core (bagwick_core, 1.21e5 um2 in the core sign-off of the CI run of commit 4b7cba4), from
    ``make layout-plot``.
 
 Touchstone files of the receive path at every corner are written by ``make touchstone`` into
@@ -145,11 +151,12 @@ Crossings of process and passives
 ---------------------------------
 
 The corners of the sign-off pair slow devices with high resistors and capacitors and fast devices with low
-ones. ``make crossings`` runs the S-parameter, noise and chip benches (the inner screen points, -14 and
--12 dBm of output) where each process meets the other end of the passives' spread, and at ff_hot at the low
-supply, on the extracted core. Its record, failures included, is doc/runs/crossings.md.
+ones. ``make crossings`` runs the S-parameter, noise, chip (the inner screen points, -14 and -12 dBm of output,
+and the tester at -27 dBm) and model benches where each process meets the other end of the passives' spread,
+and at ff_hot at the low supply, on the extracted core. Its record, failures included, is
+doc/runs/crossings.md.
 
-.. list-table:: Crossings, from doc/runs/crossings.md (``make crossings`` run on commit ba04a72, extracted core)
+.. list-table:: Crossings, from doc/runs/crossings.md (``make crossings`` run on commit 8a3f916, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -161,37 +168,49 @@ supply, on the extracted core. Its record, failures included, is doc/runs/crossi
      - mu
      - Margin at -14 dBm (mV)
      - Margin at -12 dBm (mV)
-     - Output read with the tester at -27 dBm (dBm)
+     - Output with the tester at -27 dBm (dBm)
+     - Margin with the tester at -27 dBm (mV)
+     - Low edge (dB)
+     - High edge (dB)
    * - ss_hot_passives_low
      - ss, 1.62 V, 85 C
      - low
-     - 14.70
+     - 14.69
      - -19.45
      - 1.66
      - 1.0018
-     - 7.4
-     - 28.5
-     - -12.48
+     - 14.6
+     - -17.3
+     - -12.27
+     - 41.3
+     - 11.80
+     - 15.93
    * - ss_cold_passives_low
      - ss, 1.62 V, -20 C
      - low
      - 14.87
-     - -20.69
+     - -20.70
      - 1.17
-     - 1.0018
-     - 17.7
-     - 17.2
-     - -12.34
+     - 1.0019
+     - 13.5
+     - -17.1
+     - -12.08
+     - 44.9
+     - 11.94
+     - 15.87
    * - ff_hot_passives_high
      - ff, 1.98 V, 85 C
      - high
-     - 13.32
-     - -17.71
+     - 13.33
+     - -17.70
      - 1.68
      - 1.0017
-     - 6.3
-     - 30.3
-     - -14.44
+     - 14.7
+     - -18.3
+     - -14.38
+     - 9.7
+     - 12.05
+     - 16.14
    * - ff_cold_passives_high
      - ff, 1.98 V, -20 C
      - high
@@ -199,9 +218,12 @@ supply, on the extracted core. Its record, failures included, is doc/runs/crossi
      - -19.78
      - 1.12
      - 1.0017
-     - 17.4
-     - 17.2
-     - -13.93
+     - 13.3
+     - -18.0
+     - -13.69
+     - 17.9
+     - 12.20
+     - 16.07
    * - ff_hot_low_supply
      - ff, 1.62 V, 85 C
      - low
@@ -209,18 +231,19 @@ supply, on the extracted core. Its record, failures included, is doc/runs/crossi
      - -16.39
      - 1.53
      - 1.0017
-     - 8.4
-     - 27.8
-     - -12.82
+     - 14.9
+     - -17.1
+     - -12.60
+     - 36.2
+     - 11.75
+     - 15.89
 
 The margins are read at the third strobe of the edge that decides the point: above vref_lo at -14 dBm and
-below vref_hi at -12 dBm. Every pass bit was right and every row of the specification held, with the screen's
-points run without mismatch. The thinnest case is the screen of a good part at ff_hot with high passives.
-There the gain falls to 13.3 dB with the poly resistors at their high end, the detector's tap reads the
-output 0.75 dB lower still, and with the tester at -27 dBm the hold sat only 0.28 mV above vref_lo at the
-third strobe, about 0.02 dB at 13 mV a dB. A slightly weaker part would fail the screen at that crossing
-although its S21 meets the specification by more than a dB, so parts from a lot at the fast, high-resistance
-end of the spread can be rejected for gain they have.
+with the tester at -27 dBm, and below vref_hi at -12 dBm. Every pass bit was right and every row of the
+specification held, with the screen's points run without mismatch. The thinnest case is still a good part at
+ff_hot with high passives, where the poly resistors at their high end take the gain to 13.33 dB. Its screen
+at -27 dBm sat 9.7 mV above vref_lo, about 0.5 dB at the edge's slope, and the low edge there lies at 12.05 dB
+of receive gain. The edges stay within 0.25 dB of 12 and 16 dB at every crossing.
 
 Linearity
 ---------
@@ -230,7 +253,7 @@ doc/model.rst). ``make two-tone`` checks it with two tones 10 MHz apart on the e
 ff_cold, where the fit's IIP3 is least. The IM3 slope is the rise of the third-order product per dB of tone
 from the previous level, 3.0 for a product of clean third order.
 
-.. list-table:: Two tones, from doc/runs/two_tone.md (``make two-tone`` run on commit 7b5e71c, extracted core)
+.. list-table:: Two tones, from doc/runs/two_tone.md (``make two-tone`` run on commit 8a3f916, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -243,50 +266,50 @@ from the previous level, 3.0 for a product of clean third order.
    * - tt
      - -35
      - -20.60
-     - -68.3
+     - -69.7
      -
-     - -0.83
-     - -0.56
+     - -0.13
+     - 0.42
    * - tt
      - -30
      - -15.61
-     - -57.4
-     - 3.18
-     - -1.28
-     - -0.56
+     - -59.3
+     - 3.09
+     - -0.37
+     - 0.42
    * - tt
      - -25
      - -10.65
-     - -47.0
-     - 3.08
-     - -1.50
-     - -0.56
+     - -47.6
+     - 3.32
+     - -1.18
+     - 0.42
    * - ff_cold
      - -35
      - -19.74
-     - -63.7
+     - -63.8
      -
-     - -3.13
-     - -1.66
+     - -3.09
+     - -1.54
    * - ff_cold
      - -30
      - -14.77
-     - -53.6
-     - 3.02
-     - -3.18
-     - -1.66
+     - -53.8
+     - 3.00
+     - -3.10
+     - -1.54
    * - ff_cold
      - -25
-     - -9.84
-     - -44.3
-     - 2.86
-     - -2.86
-     - -1.66
+     - -9.85
+     - -44.4
+     - 2.87
+     - -2.81
+     - -1.54
 
-The two-tone IIP3 lies 0.3 to 0.9 dB under the fit at tt and 1.2 to 1.5 dB under it at ff_cold, because the
-products of two tones are stronger than the compression of one implies (doc/model.rst). The model bench
-stopped at its detector deck in that run, so the fit is that of its receive sweep, as the record notes.
-Against the specification's -12 dBm every figure leaves more than 8 dB.
+The two-tone IIP3 lies 0.6 to 1.6 dB under the fit at tt and 1.3 to 1.6 dB under it at ff_cold, because the
+products of two tones are stronger than the compression of one implies (doc/model.rst). The iip3 row judges
+the cubic fit, as the specification defines it. For intermodulation the two-tone figure is the one to use,
+and against the specification's -12 dBm every figure leaves more than 8 dB.
 
 Notes on the figures
 --------------------

@@ -156,8 +156,8 @@ covered by a row of ``signoff run`` on the extracted core, a test or a recorded 
        IIP3 by the cubic fit, and the margin is wide either way.
      - minor
      - A two-tone check at tt and ff_cold as a recorded make target.
-     - ``make two-tone`` (doc/runs/two_tone.md, commit 7b5e71c): at -35 to -25 dBm a tone the two-tone IIP3
-       lies 0.3 to 0.9 dB under the fit's -0.56 dBm at tt and 1.2 to 1.5 dB under its -1.66 dBm at ff_cold
+     - ``make two-tone`` (doc/runs/two_tone.md, commit 8a3f916): at -35 to -25 dBm a tone the two-tone IIP3
+       lies 0.6 to 1.6 dB under the fit's 0.42 dBm at tt and 1.3 to 1.6 dB under its -1.54 dBm at ff_cold
    * - References read at a later strobe carry the kick of the placeholder references used while searching,
        about 0.45 dB at the high edge.
      - serious

@@ -73,18 +73,21 @@ between runs. The fitting code is bagwick/model_fit.py, with its tests in tests/
 
 The parameters' defaults in the model are the fit at tt on the extracted core (``signoff sim
 signoff/bagwick.toml model --corner tt``), and the sequencer's testbench uses them. In the CI run of commit
-ba04a72 the tt fit, the same as the defaults, reads 76.5 mV at -15 dBm of output and 148.0 mV at -11 dBm (its
-model_tones.txt at the test-mode output), against the committed references of 76.26 and 148.76 mV, so the
-model's window edges lie within 0.05 dB of the transistors'. The fit at every corner of
-the sign-off run is in the datasheet.
+4b7cba4 the tt fit, the same as the defaults, reads 111.9 mV and 177.6 mV at -15.15 and -11.12 dBm of
+output, the levels that parts of exactly 12 and 16 dB of receive gain reach at tt, against the committed
+references of 112.26 and 177.82 mV. The model's edges therefore lie within 0.02 dB of the transistors'. The
+fit at every corner of the sign-off run is in the datasheet.
 
 The model follows its corner's transistors, so a slip in the circuit moves it too. With the planted fault
 degeneration_in_picohenry (Ls written as 0.69 pH, leaving the board's 0.2 nH ground lead as the whole
 degeneration) the model bench gave a1 of 3.88 against 2.63 and IIP3 of -4.37 dBm against -0.56 dBm at tt,
 and -6.24 against -1.66 dBm at ff_cold (``signoff sim signoff/bagwick.toml model --corner tt,ss_hot,ff_cold`` in a
-patched copy of the project). IIP3 keeps its specification there, and the fault is caught by S11, which
-rises to between -5.5 and -2.6 dB at the five corners, with mu below zero at every corner (the sparam bench
-at the five corners in the same copy).
+patched copy of commit ba04a72, before the screen's accuracy work). IIP3 keeps its specification there, and
+the fault is caught by S11, which rises to between -5.5 and -2.6 dB at the five corners, with mu below zero
+at every corner (the sparam bench at the five corners in the same copy). With the planted fault
+replica_sink_one_unit (the replica's sink built as one unit, in the schematic and the drawing) the fit's
+offset O falls from 44.5 to 0.4 mV and the edges move to 14.91 and 17.82 dB at tt (``signoff sim
+signoff/bagwick.toml model --corner tt`` in a patched copy of commit e1eb907), and screen_edges catches it.
 
 Two-tone check
 --------------
@@ -94,10 +97,16 @@ and -25 dBm each on the extracted core at tt and ff_cold, and records the IIP3 f
 product against the weaker fundamental beside the model bench's cubic fit at the same corner, in
 doc/runs/two_tone.md. It also gives the IM3 slope, the rise of the product per dB of tone from one level to
 the next, which is 3.0 for a product of clean third order. The datasheet lists the figures. In the run of
-commit 7b5e71c the slopes were 3.18 and 3.08 at tt and 3.02 and 2.86 at ff_cold, and the target took 14
-minutes with two cores, of which the six two-tone runs took about 10.5. In that run the model bench stopped
-at its detector deck, whose nodes the drawn core of that commit lacks, so the record takes the cubic fit from
-the bench's receive sweep with the bench's own fit and marks it.
+commit 8a3f916 the slopes were 3.09 and 3.32 at tt and 3.00 and 2.87 at ff_cold, and the two-tone IIP3 lay
+0.6 to 1.6 dB under the cubic fit at tt and 1.3 to 1.6 dB under it at ff_cold. On commit 7b5e71c, whose drawn
+core still had the first detector, the target took 14 minutes with two cores, of which the six two-tone runs
+took about 10.5.
+
+The trials below ran on the drawn core of commit 7b5e71c, whose receive path differs from today's in one
+respect. In receive mode the first detector's peak node was held at the hold's rest level through the filter,
+so large tones swung it below vssa, while the pass switches now leave it to find its own level. We take that
+as the reason the figures moved, though no run separated it. At tt the product at -30 dBm a tone fell from
+-57.4 to -59.3 dBc, and the cubic fit's IIP3 rose from -0.56 to 0.42 dBm (-1.66 to -1.54 dBm at ff_cold).
 
 Step and settle
 ~~~~~~~~~~~~~~~
@@ -172,7 +181,7 @@ Two tones against the cubic fit
 The iip3 row judges the cubic fit of one tone's compression. For a memoryless cubic, the compression of one
 tone and the products of two come from the same a3 and give the same IIP3. The extracted core does not behave
 like that, and the two-tone IIP3 is the lower at every level, by 0.3 to 0.9 dB at tt and 1.2 to 1.5 dB at
-ff_cold.
+ff_cold on commit 7b5e71c, and by 0.6 to 1.6 dB and 1.3 to 1.6 dB on commit 8a3f916.
 
 The main reason is that the products are stronger than one tone's compression implies. We ran one tone at
 2.44 GHz through the same deck (the second tone off, 5 ps cap, at tt, not kept). It compressed by 0.0055 dB

@@ -44,31 +44,35 @@ corner. The refs row of the sign-off reads them again and holds the committed va
 
 ## Results
 
-Figures from `.ci/run` in a fresh clone of commit ba04a72, which ran `signoff run signoff/bagwick_core.toml`
+Figures from `.ci/run` in a fresh clone of commit 4b7cba4, which ran `signoff run signoff/bagwick_core.toml`
 (SIGNOFF PASS) and `signoff run signoff/bagwick.toml` (SIGNOFF PASS) at the five corners of the specification
 (tt; ss and ff at 1.62 and 1.98 V, -20 and 85 C). Every bench simulates the drawn core as Magic extracts it
 from `build/layout/bagwick_core.gds` (devices and wiring capacitance), with M1's gate resistance computed from
 the drawing, and the kit's standard cells of the sequencer extracted from the kit's layout. The whole CI run
-took 23 min 24 s on 8 cores. The datasheet (doc/datasheet.rst) holds every figure of the same run per corner.
+took 27 min 24 s on 8 cores, of which the macro's spec check took 23 min 19 s and its faults 2 min 50 s. The
+clone had no ../shared beside it, so the lock check had nothing to compare. The datasheet (doc/datasheet.rst)
+holds every figure of the same run per corner.
 
 | Row | Specification | Worst | Where |
 |---|---|---|---|
 | S21 at 2.44 GHz | at least 12 dB | 13.35 dB (up to 15.28) | ss_hot |
 | NF, 2.40 to 2.48 GHz | at most 4.5 dB | 1.94 dB | ss_hot |
-| S11, 2.40 to 2.48 GHz | at most -7 dB | -16.93 dB | ff_hot |
-| IIP3, model with its cubic term fitted to a single-tone sweep | at least -12 dBm | -1.66 dBm | ff_cold |
+| S11, 2.40 to 2.48 GHz | at most -7 dB | -16.91 dB | ff_hot |
+| IIP3, model with its cubic term fitted to a single-tone sweep | at least -12 dBm | -1.54 dBm | ff_cold |
 | mu, 0.1 to 10 GHz | above 1 | 1.0017 | at 0.1 GHz, every corner |
 | active power | at most 12 mW at tt | 9.68 mW | tt |
-| power-down current, clk at 100 MHz, test_en low and high | at most 1 uA at ff_hot | 0.033 uA | ff_hot |
-| model's S21 against the transistors' | at most 0.5 dB | 0.040 dB | ff_hot |
+| power-down current, clk at 100 MHz, test_en low and high | at most 1 uA at ff_hot | 0.032 uA | ff_hot |
+| model's S21 against the transistors' | at most 0.5 dB | 0.021 dB | ss_hot |
 | pass bit at -13 dBm of output | 1 | 1 | every corner |
 | wrong pass bits at -18, -14, -12 and -8 dBm | 0 | 0 | every corner |
 | the same with mismatch, 10 samples | 0 | 0 | ss_cold and ff_hot |
 | wrong pass bits at the inner test points with mismatch, 10 samples | 0 | 0 | ss_hot |
 | pass bit with the tester at -27 dBm | 1 | 1 | every corner |
+| the same with mismatch, 10 samples | 1 | 1 in every sample | ss_hot and ff_cold |
+| the screen's edges as receive gain, larger distance from 12 and 16 dB | at most 0.75 dB | 0.29 dB | ff_hot |
 | wrong pass bits at -18 dBm with the hold node left at its -8 dBm level | 0 | 0 | every corner |
 | wrong pass bits of a screen started 10 us after pdn falls | 0 | 0 | ss_cold (every corner in doc/runs/wake_chip.md) |
-| drift of the committed tester references from a fresh search | at most 1 mV | 0 mV | tt |
+| drift of the committed tester references from a fresh reading | at most 1 mV | 0.0001 mV | tt |
 | sequencer's self-checking bench around the model, failed checks | 0 | 0 | run once in Icarus |
 | sequencer's outputs unknown after reset | 0 | 0 | run once in Icarus |
 | sequencer's setup and hold slack, 5% derate | at least 0 ns | 5.215 and 0.202 ns | the flow's slow and fast corners |
@@ -77,20 +81,38 @@ took 23 min 24 s on 8 cores. The datasheet (doc/datasheet.rst) holds every figur
 | bias loop's phase margin | at least 45 deg | 88.5 deg | ff_cold |
 | bias settled after pdn falls | at most 10 us | 4.72 us | ss_cold |
 | NF, stretch | at most 3 dB at tt | 1.39 dB | tt |
-| IIP3, stretch | at least -8 dBm at tt | -0.56 dBm | tt |
+| IIP3, stretch | at least -8 dBm at tt | 0.42 dBm | tt |
+| the screen's edges, stretch | at most 0.5 dB | 0.29 dB | ff_hot |
 | S21 of the core's own sign-off | at least 12 dB | 13.35 dB | ss_hot |
 
-The core's own sign-off found zero DRC errors in KLayout's and Magic's decks, an LVS match (206 devices and 15
-ports) and its planted layout fault. signoff notes that it ran no antenna rules and ran density rules only on
-cells marked for them, which the core is not, so neither is checked. The macro's four planted faults were
-caught: the inductor's loss and the degeneration inductor in pH by the S21 and S11 rows, the sequencer's swapped
-pins by the power-down current, and the votes left uncleared by the sequencer's bench (89 failed checks). The
-drawn core is 1.21e5 um2 (figure of the same run). `signoff/pending` holds no row.
+The screen's edges as receive gain, from the model bench of the same run (S21 at which a part reads exactly at
+each reference with the tester at -27 dBm):
 
-Records made by make targets, not by CI: the two-tone IIP3 at tt and ff_cold (doc/runs/two_tone.md, run on
-commit 7b5e71c, -0.83 to -1.50 dBm at tt beside the fit's -0.56 dBm, and -2.86 to -3.18 dBm at ff_cold beside
-its -1.66 dBm), and, run on commit ba04a72, the crossings of process and passives (doc/runs/crossings.md,
-every row met, the least screen margin 0.28 mV at ff_hot with high passives) and the wake-up screen at every corner (doc/runs/wake_chip.md, recorded and committed with 45b90ed).
+| Corner | S21 (dB) | Low edge (dB) | High edge (dB) |
+|---|---|---|---|
+| tt | 14.41 | 12.01 | 15.99 |
+| ss_hot | 13.35 | 12.19 | 16.24 |
+| ss_cold | 13.49 | 12.28 | 16.12 |
+| ff_hot | 14.65 | 11.71 | 15.88 |
+| ff_cold | 15.28 | 11.91 | 15.87 |
+
+The same at the crossings of process and passives is in doc/runs/crossings.md. No chip run of the CI run needed
+ngspice's transient fallback for its operating point.
+
+The core's own sign-off found zero DRC errors in KLayout's and Magic's decks, an LVS match (218 devices and 15
+ports) and its planted layout fault. signoff notes that it ran no antenna rules and ran density rules only on
+cells marked for them, which the core is not, so neither is checked. The macro's five planted faults were
+caught: the inductor's loss and the degeneration inductor in pH by the S21 and S11 rows, the sequencer's swapped
+pins by the power-down current, the votes left uncleared by the sequencer's bench (88 failed checks), and the
+replica's sink drawn as one unit by the screen's edges (2.65 to 3.38 dB from 12 and 16 dB). The drawn core is
+1.21e5 um2 (figure of the same run). `signoff/pending` holds no row.
+
+Records made by make targets on commit 8a3f916, not by CI: the two-tone IIP3 at tt and ff_cold
+(doc/runs/two_tone.md, -0.13 to -1.18 dBm at tt and -2.81 to -3.10 dBm at ff_cold at -35 to -25 dBm a tone,
+beside the fit's 0.42 and -1.54 dBm, with IM3 slopes of 2.87 to 3.32), the crossings of process and passives
+(doc/runs/crossings.md, every row met, the edges within 0.25 dB of 12 and 16 dB, and the least screen margin
+with the tester at -27 dBm 9.7 mV at ff_hot with high passives) and the wake-up screen at every corner
+(doc/runs/wake_chip.md, no wrong bit).
 The plots are from the same CI run (made by `make datasheet`) and the drawn core (made by `make layout-plot`).
 
 ![S21, S11 and NF over the corners](doc/img/corners_receive.png)
@@ -116,7 +138,7 @@ Other targets:
 | `make refs` | reads the tester references again on the extracted core at tt into bench/refs.inc |
 | `make wake` | the wake-up screen at every corner, into doc/runs/wake_chip.md |
 | `make crossings` | sparam, noise, the inner screen points and the screen's edges as receive gain where process meets the other end of the passives' spread, into doc/runs/crossings.md |
-| `make two-tone` | a two-tone IIP3 at tt and ff_cold beside the model's cubic fit, into doc/runs/two_tone.md (14 minutes on two cores) |
+| `make two-tone` | a two-tone IIP3 at tt and ff_cold beside the model's cubic fit, into doc/runs/two_tone.md (about 15 minutes on two cores) |
 | `make touchstone` | Touchstone files of the receive path at every corner, into build/touchstone/ |
 | `make datasheet RUN="..."` | the datasheet's plots and table from the run folder of a finished `signoff run` |
 | `make flow` | the sequencer through the kit's OpenROAD flow into build/flow/ (doc/flow.rst) |

@@ -1,6 +1,6 @@
 # wake_chip at every corner
 
-Written by `make wake` (`signoff sim signoff/bagwick.toml wake_chip` at the five corners, extracted core) from the run's spec/table.md. CI runs the row at ss_cold alone.
+Written by `make wake` (`signoff sim signoff/bagwick.toml wake_chip` at the five corners, extracted core) from the run's spec/table.md, run on commit 8a3f916. CI runs the row at ss_cold alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
