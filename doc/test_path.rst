@@ -318,10 +318,10 @@ least gain at ss_hot (13.35 dB) and the largest at ff_cold (15.28 dB). The row t
 ten samples at each. In scratch runs of the chip bench (seeds 1 to 10, the tester at -27 dBm, extracted)
 margin_lo_mv at ss_hot ran from 5.0 to 15.4 mV and margin_hi_mv at ff_cold from -4.3 to -17.8 mV. Every
 sample passed, seeds 2 and 6 at ss_hot once start had been moved off the clock edge (Design failures, Screen
-accuracy), and the rest with start on the edge. These spreads
-carry the gain's own spread with mismatch as well as the detector's offset. In the CI run of commit 4b7cba4 the same
-spread was 5.0 to 15.4 mV at ss_hot (sigma 3.3 mV) and -4.3 to -17.8 mV at ff_cold (sigma 4.5 mV), while at a
-leveled output the window rows' margins spread by only 0.6 to 1.0 mV, which is the detector's offset alone.
+accuracy), and the rest with start on the edge. These spreads carry the gain's own spread with mismatch as
+well as the detector's offset. In the CI run of commit 4b7cba4 the same spread was 5.0 to 15.4 mV at ss_hot
+(sigma 3.3 mV) and -4.3 to -17.8 mV at ff_cold (sigma 4.5 mV), while at a leveled output the window rows'
+margins had a sigma of only 0.6 to 1.0 mV, which is the detector's offset alone.
 
 The edges themselves move little with mismatch. The model bench with five mismatch samples (``signoff sim
 signoff/bagwick.toml model --corner ff_hot,ss_cold --samples 5`` on commit 8a3f916) put the low edge at 11.59
