@@ -90,7 +90,7 @@ Sequences
 Wake-up. After pdn falls, wait at least 10 us before the first screen or before relying on the gain. The gate
 of M1 charges the board's DC block through the 43 kohm gate-bias resistor, and the bias loop starts from
 zero. The bias settled within 0.5 mV in 4.7 us at the slowest corner (ss_cold) in the CI run of commit
-4b7cba4, and a screen started 10 us after pdn falls gave the right pass bit at every corner
+9424e73, and a screen started 10 us after pdn falls gave the right pass bit at every corner
 (doc/runs/wake_chip.md, recorded by ``make wake`` on commit 8a3f916).
 
 Screen. The tester:
@@ -115,7 +115,7 @@ edges under Electrical characteristics), at most 0.29 dB from 12 and 16 dB. A go
 13.35 dB (ss_hot) to 15.28 dB (ff_cold), passed with the tester at -27 dBm at every corner and in every one
 of ten mismatch samples at ss_hot and ff_cold. With the output 3 dB either side of each window edge (-18,
 -14, -12 and -8 dBm at rfout), the pass bit was right at every corner, and at ss_cold, ff_hot and ss_hot with
-ten mismatch samples each. All of these are from the CI run of commit 4b7cba4.
+ten mismatch samples each. All of these are from the CI run of commit 9424e73.
 
 Electrical characteristics
 --------------------------
@@ -141,7 +141,7 @@ Electrical characteristics
 
 .. figure:: img/core.png
 
-   The drawn core (bagwick_core, 1.21e5 um2 in the core sign-off of the CI run of commit 4b7cba4), from
+   The drawn core (bagwick_core, 1.21e5 um2 in the core sign-off of the CI run of commit 9424e73), from
    ``make layout-plot``.
 
 Touchstone files of the receive path at every corner are written by ``make touchstone`` into

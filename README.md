@@ -44,14 +44,14 @@ corner. The refs row of the sign-off reads them again and holds the committed va
 
 ## Results
 
-Figures from `.ci/run` in a fresh clone of commit 4b7cba4, which ran `signoff run signoff/bagwick_core.toml`
+Figures from `.ci/run` in a fresh clone of commit 9424e73, which ran `signoff run signoff/bagwick_core.toml`
 (SIGNOFF PASS) and `signoff run signoff/bagwick.toml` (SIGNOFF PASS) at the five corners of the specification
 (tt; ss and ff at 1.62 and 1.98 V, -20 and 85 C). Every bench simulates the drawn core as Magic extracts it
 from `build/layout/bagwick_core.gds` (devices and wiring capacitance), with M1's gate resistance computed from
 the drawing, and the kit's standard cells of the sequencer extracted from the kit's layout. The whole CI run
-took 27 min 24 s on 8 cores, of which the macro's spec check took 23 min 19 s and its faults 2 min 50 s. The
-clone had no ../shared beside it, so the lock check had nothing to compare. The datasheet (doc/datasheet.rst)
-holds every figure of the same run per corner.
+took 22 min 41 s on 8 cores, of which the macro's spec check took 18 min 45 s and its faults 2 min 53 s. A
+run of commit 4b7cba4, before the wake-up screen's row was moved ahead of the others, gave the same figures in
+27 min 24 s. The datasheet (doc/datasheet.rst) holds every figure of the same run per corner.
 
 | Row | Specification | Worst | Where |
 |---|---|---|---|
