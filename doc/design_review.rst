@@ -219,8 +219,8 @@ first four cases and the last two are covered now, and the low-gain cases wait f
        about 100 ns. The hold was still on its tail at the first strobe at ss_hot.
      - serious
      - The detector now runs through the clear, which opens the filter after its first section. Its bias
-       current is doubled, so the hold settles within 0.5 mV at ss_hot by the first strobe and SETTLE stays
-       at 12.
+       current is doubled, so a good part's hold settles within 0.5 mV at ss_hot by the first strobe and
+       SETTLE stays at 12.
      - model bench's ``test_gain_db`` and ``detector_tau_ns`` at every corner; the settling runs in the test
        path notes; one timed extracted chip run
    * - The comparator's output latch had no defined state while the test path was idle, and the six ff_hot

@@ -13,8 +13,8 @@ xcln clear_b det_clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 * A copy of the detector device carries 14 uA at tt between 48 kohm and 25 kohm. Its source (rest)
 * is the level the hold nodes are cleared to, about 0.38 V at tt, and its gate is the shared bias.
 * The current is twice the first cut's because the detector's output resistance Ut/I is highest at
-* ss_hot and set a 32 ns time constant on the hold there. At 11 uA it settles within 0.3 mV by the
-* first strobe, 120 ns after the release.
+* ss_hot and set a 32 ns time constant on the hold there. At 11 uA a good part's reading at -27 dBm is
+* within 0.4 mV of its level by the first strobe, 120 ns after the release.
 * enable switch, a few mV of drop
 xrefen ref_top enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 48 kohm, folded into two equal pieces in series to fit the block's height. The model adds its
