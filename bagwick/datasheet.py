@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure, refs  # noqa: E402
+from .model_bench import EDGE_FIGURES  # noqa: E402
 from .ngspice import CORNERS, ROOT  # noqa: E402
 
 LIMITS = [ROOT / "signoff/bagwick.limits.toml", ROOT / "signoff/bagwick.toml"]
@@ -40,8 +41,6 @@ MODEL_FIGURES = {
     "detector_error_mv": "model's detector against the transistors', worst (mV)",
 }
 
-
-EDGE_FIGURES = ["s21_db", "edge_lo_db", "edge_hi_db", "edge_error_db"]
 
 
 class DatasheetError(Exception):

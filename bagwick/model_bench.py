@@ -18,6 +18,8 @@ RECEIVE = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/receive_small_signa
 DETECTOR = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/detector_sweep.inc"]
 GAIN = ["bench/macro.inc", "bench/rf_fixture.inc", "bench/test_gain.inc"]
 LEVELS = 6
+# the edges as receive gain that the bench prints, with the S21 they are measured against
+EDGE_FIGURES = ["s21_db", "edge_lo_db", "edge_hi_db", "edge_error_db"]
 MODEL = ["model/bagwick_model.sv", "bench/model_tb.sv"]
 
 
@@ -38,11 +40,9 @@ def simulate_all(folder, header, netlist):
         list(pool.map(lambda run: simulate(run[0], header, netlist, run[1], run[2], run[3]), runs))
     try:
         table = "".join((detector / f"level_{index}" / "detector.txt").read_text() for index in range(LEVELS))
-        gain = (detector / "gain" / "test_gain.txt").read_text()
     except OSError as error:
         raise measure.InputError(f"a run of the detector left no table: {error}") from None
     (detector / "detector.txt").write_text(table)
-    (detector / "test_gain.txt").write_text(gain)
 
 
 def fit(receive, detector):
@@ -53,7 +53,7 @@ def fit(receive, detector):
     points = model_fit.detector_points(measure.read_columns(detector / "detector.txt", 6))
     np.savetxt(detector / "detector_points.txt", points, header="emf amplitude vdiff_read vdiff_early (V)")
 
-    fine = measure.read_columns(detector / "test_gain.txt", 4)
+    fine_amplitude, fine_emf = model_fit.fine_amplitude(measure.read_columns(detector / "gain/test_gain.txt", 4))
     a1, a3 = measure.cubic_fit(tone[:, 0], tone[:, 1])
     tau, settled = model_fit.settling(points[:, 2], points[:, 3])
     tap, slope, offset = model_fit.detector_fit(points[:, 1], settled)
@@ -61,7 +61,7 @@ def fit(receive, detector):
         "A1": a1,
         "A3": a3,
         "NF_DB": float(measure.value_at(noise[:, 0], measure.noise_figure_db(noise[:, 0], noise[:, 1]), measure.F0)),
-        "TEST_GAIN": model_fit.test_gain(fine, a1),
+        "TEST_GAIN": model_fit.test_gain(fine_amplitude, fine_emf, a1),
         "DETECTOR_TAP": tap,
         "DETECTOR_SLOPE": slope,
         "DETECTOR_OFFSET": offset,
@@ -69,7 +69,6 @@ def fit(receive, detector):
     }
     s21_db = float(measure.value_at(frequency, measure.db20(s[:, 1, 0]), measure.F0))
     # the sweep's smallest tone against the same at the fine step
-    fine_amplitude, fine_emf = model_fit.fine_amplitude(fine)
     if not math.isclose(fine_emf, points[0, 0], rel_tol=1e-6):
         raise measure.InputError("the fine-step run and the sweep's smallest tone differ")
     step_correction_db = 20 * math.log10(fine_amplitude / points[0, 1])

@@ -115,11 +115,10 @@ def fine_amplitude(table):
     return float(fundamental(time, port2, F0, RELEASE_TIME, WINDOW_PERIODS)), float(emf[0])
 
 
-def test_gain(table, a1):
-    """Test mode's gain over the receive mode's a1, from the fine-step run."""
-    if a1 == 0:
-        raise InputError("test gain needs a nonzero a1")
-    amplitude, emf = fine_amplitude(table)
+def test_gain(amplitude, emf, a1):
+    """Test mode's gain over the receive mode's a1, from the fine-step run's output amplitude and EMF."""
+    if emf <= 0 or a1 == 0:
+        raise InputError("test gain needs a positive tone and a nonzero a1")
     return amplitude / emf / a1
 
 

@@ -14,14 +14,14 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model_fit
+from .model_bench import EDGE_FIGURES
 
 LEVELS = [-35.0, -30.0, -25.0]
 TWO_TONE_CORNERS = ["tt", "ff_cold"]
 TWO_TONE_FIGURES = ["tone_dbm", "output_dbm", "im3_dbc", "iip3_two_tone_dbm"]
 
-TWO_TONE_SETTLE, _ = TWO_TONE_FITTED = model_fit.TWO_TONE_WINDOW
+TWO_TONE_FITTED = model_fit.TWO_TONE_WINDOW
 CROSSING_BENCHES = ["sparam", "noise", "chip", "model"]
-EDGE_FIGURES = ["s21_db", "edge_lo_db", "edge_hi_db", "edge_error_db"]
 
 
 class RecordError(Exception):
@@ -152,7 +152,7 @@ def two_tone(folder, out, commit):
         "",
         "The IM3 slope is the rise of the stronger third-order product's output power per dB of tone since the",
         "previous row. A product of clean third order rises 3.0 dB a dB. The tones are fitted over 200 ns after",
-        f"{TWO_TONE_SETTLE * 1e9:.0f} ns of settling. Short steps are the share of the solver's steps there that are",
+        f"{TWO_TONE_FITTED[0] * 1e9:.0f} ns of settling. Short steps are the share of the solver's steps there that are",
         "under 0.9 of the deck's cap. They must stay near zero, because steps that follow the tones' beat make",
         "a false product.",
     ]

@@ -13,20 +13,20 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure, ngspice
+from . import measure, model_fit, ngspice
 
 DECK = ngspice.ROOT / "bench/chip.sp"
 COMMITTED = ngspice.ROOT / "bench/refs.inc"
 CELLS = ngspice.ROOT / "bench/cells.inc"
 GENERATOR = "python3 -m bagwick.refs"
-TESTER_DBM = -27.0
+TESTER_DBM = model_fit.TESTER_DBM
 # window edges as receive gain in dB
-EDGES = {"vref_lo_mv": 12.0, "vref_hi_mv": 16.0}
+EDGES = dict(zip(["vref_lo_mv", "vref_hi_mv"], model_fit.WINDOW_DB))
 NAMES = [*EDGES, "vdet_stale"]
 STALE_DBM = -8.0
 LEVEL_TOLERANCE_DB = 0.05
-# A 35 ps step under-reports the gain of a transient by about 0.6 dB on the extracted core at tt, and by
-# about h^2 less at a finer one, so the edges' runs take 12.3 ps. 12.5 ps divides the clock's 0.2 and 4.8 ns
+# A 35 ps step under-reports the gain of a transient by about 0.24 dB on the extracted core at tt against 3.1 ps,
+# an error that falls as the step squared, so the edges' runs take 12.3 ps. 12.5 ps divides the clock's 0.2 and 4.8 ns
 # between breakpoints, and a run stopped on a vanishing step at one of them. The stale run reads only the hold's level.
 EDGE_STEP = "12.3p"
 RECEIVE = ["bench/macro.inc", "bench/rf_fixture.inc"]

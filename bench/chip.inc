@@ -105,8 +105,9 @@ cpass pass 0 2f
 * On the extracted core a screen took 2.6 minutes, most of it in Newton iterations rejected at the
 * default reltol and in steps that XSPICE's trtol of 1 holds under the maximum step. KLU, reltol=3e-3,
 * trtol=7 and a 35 ps step (12 points a period) take it to about a minute and move vdet - vrep by
-* 0.35 mV at -14 dBm, and the references are searched with the same settings. With KLU and this reltol
-* some mismatch samples stopped at the first step on the digital supply's current, so abstol is 10 pA.
+* 0.35 mV at -14 dBm. The references' edge runs take 12.3 ps instead, since a fixed tester level sees the
+* gain, which this step under-reads. With KLU and this reltol some mismatch samples stopped at the first
+* step on the digital supply's current, so abstol is 10 pA.
 * The wake-up screen, whose step after the wait is set by the solver alone, keeps trtol at 1.
 * One mismatch sample at ss_cold ran out of Newton iterations in every gmin step at the default itl1 of 100
 * and fell back to a transient op, so the operating point gets 1000.

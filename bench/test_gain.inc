@@ -12,7 +12,7 @@ save v(port2)
 * test mode, held in clear for the first 30 ns as in the sweep
 alter @vtest_en[dc] = $&vddd_set
 
-* At 35 ps the transient under-reads the amplifier's gain by up to 0.4 dB (ss_hot, extracted), an error of
+* At 35 ps the transient under-reads the amplifier's gain by up to 0.46 dB (ss, extracted), an error of
 * the integration that falls as the step squared, while the reading against the output amplitude moves by
 * under 0.03 dB. The gain is taken from the first 30 ns of the smallest tone at 3.1 ps instead.
 let gain_emf = sqrt(8*50*1e-3*10^(-35/10))

@@ -111,11 +111,13 @@ def test_test_gain_and_s21():
     time = np.arange(0, 31e-9, 3.1e-12)
     port2 = 0.0235 * np.sin(2 * np.pi * F0 * time + 0.4) * np.where(time > model_fit.RELEASE_TIME, 0.5, 1.0)
     table = np.column_stack([time, port2, time, 0 * time + 0.01])
-    assert model_fit.test_gain(table, 2.5) == pytest.approx(0.94, rel=1e-4)
+    assert model_fit.test_gain(*model_fit.fine_amplitude(table), 2.5) == pytest.approx(0.94, rel=1e-4)
     with pytest.raises(measure.InputError, match="four columns"):
-        model_fit.test_gain(table[:, :3], 2.5)
+        model_fit.fine_amplitude(table[:, :3])
     with pytest.raises(measure.InputError, match="span"):
-        model_fit.test_gain(table[: len(table) // 2], 2.5)
+        model_fit.fine_amplitude(table[: len(table) // 2])
+    with pytest.raises(measure.InputError, match="nonzero a1"):
+        model_fit.test_gain(0.0235, 0.01, 0.0)
     assert model_fit.s21_db(0.02, 0.05) == pytest.approx(20 * math.log10(5))
     # arguments swapped give a loss, not a gain
     assert model_fit.s21_db(0.05, 0.02) == pytest.approx(20 * math.log10(0.8))
