@@ -243,7 +243,9 @@ with the tester at -27 dBm, and below vref_hi at -12 dBm. Every pass bit was rig
 specification held, with the screen's points run without mismatch. The thinnest case is still a good part at
 ff_hot with high passives, where the poly resistors at their high end take the gain to 13.33 dB. Its screen
 at -27 dBm sat 9.7 mV above vref_lo, about 0.5 dB at the edge's slope, and the low edge there lies at 12.05 dB
-of receive gain. The edges stay within 0.25 dB of 12 and 16 dB at every crossing.
+of receive gain. With ten mismatch samples there (seeds 1 to 10, scratch runs of the chip bench on the drawn
+core of commit 8a3f916, not kept) every sample passed, with margin_lo_mv from 6.5 to 15.8 mV. The edges stay
+within 0.25 dB of 12 and 16 dB at every crossing.
 
 Linearity
 ---------

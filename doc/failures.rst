@@ -317,3 +317,29 @@ Start on the clock edge
    and 6, scratch runs of the chip bench with the tester at -27 dBm) the sequencer took it an edge later. With
    the run cut to end 5 ns after done, done never came and the part failed. start now rises on a falling edge
    of clk.
+
+Operating point of one mismatch sample
+   With the latch reset in place, sample 4 at ss_cold still failed gmin and source stepping and found its
+   operating point only through the transient op, in all four of its chip runs (a sign-off run of the macro
+   on commit 929ff83, seed 4). A scratch run of that sample showed that a nodeset on the latch
+   did not help, and that 1000 Newton iterations a gmin step (itl1) let true gmin stepping finish. The chip
+   bench sets itl1=1000.
+
+Sequencer bench against stale model defaults
+   The new references with the first detector's model defaults gave 33 failed checks in the sequencer's bench
+   (the same sign-off run), because that model's readings no longer matched the new references. The
+   defaults are now the tt fit of the new detector, with its offset term, and the bench has no failure.
+
+False third-order product from the solver
+   The two-tone bench capped its step at 10 ps, and ngspice's error control chose shorter steps whose density
+   followed the tones' 10 MHz beat. The integration error then landed on the third-order frequencies, about
+   63 dB under the tones, and the -30 dBm point read 1.04 dBm of IIP3 with an IM3 slope of 3.9 dB a dB to
+   -25 dBm. The bench caps the step at 5 ps, where nearly every step is the cap's, and settles 120 ns before
+   its record (Real-number model, Two-tone check).
+
+Long runs at the end of the sign-off
+   The sign-off starts runs in the order of its rows, so the two wake-up screens, each about 6.5 minutes on
+   a loaded machine, started after every other chip run and set the tail. CI took 27 min 24 s on commit
+   4b7cba4. With that row first among the project's rows it took 22 min 41 s on commit 9424e73. The planted
+   replica fault, whose model bench at five corners ran one corner after another with one core, took
+   10 minutes until the bench ran its decks side by side, and 2 min 50 s after.
