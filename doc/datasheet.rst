@@ -7,7 +7,7 @@ screen for production test: with -27 dBm at rfin the macro itself says whether i
 16 dB, so a tester needs only a CW source, three DC levels and a clock. The amplifier is an inductively
 degenerated cascode whose bias holds the input device's gm at about 1/Rdegen, so the gain follows the poly
 resistor rather than the supply, threshold or mobility. Ls and Ld are lumped parts beside the drawn core,
-and Lg (Q of 30) and a DC block are on the board.
+and Lg (Q of 30) and a 10 pF DC block are on the board.
 
 Every figure in this document comes from the run named beside it. The per-corner table and the plots are
 from `.ci/run`, which ran ``signoff run signoff/bagwick.toml`` with the drawn core extracted (devices and
@@ -25,7 +25,8 @@ Pins
      - Function
    * - rfin
      - RF in
-     - gate of M1, after the board's DC block and the off-chip gate inductor (6.6 nH, Q 30)
+     - gate of M1, after the board's DC block (10 pF, ESR 0.25 ohm) and the off-chip gate inductor
+       (6.6 nH, Q 30)
    * - rfout
      - RF out
      - 50 ohm output from the capacitive tap of the load tank
@@ -89,9 +90,12 @@ Sequences
 
 Wake-up. After pdn falls, wait at least 10 us before the first screen or before relying on the gain. The gate
 of M1 charges the board's DC block through the 43 kohm gate-bias resistor, and the bias loop starts from
-zero. The bias settled within 0.5 mV in 4.7 us at the slowest corner (ss_cold) in the CI run of commit
-9424e73, and a screen started 10 us after pdn falls gave the right pass bit at every corner
-(doc/runs/wake_chip.md, recorded by ``make wake`` on commit 8a3f916).
+zero. The 10 us wait holds for the board's 10 pF DC block. A larger block lengthens it about in proportion:
+with 47 pF a good part screened 10 us after pdn falls fails at ss_cold (its output 2.1 dB low and pass 0, in
+a wake_chip run with the tester at -27 dBm on commit 284cc7e with the block changed to 47 pF). The bias
+settled within 0.5 mV in 4.7 us at the slowest corner (ss_cold) in the CI run of commit 9424e73, and a
+screen started 10 us after pdn falls gave the right pass bit at every corner (doc/runs/wake_chip.md,
+recorded by ``make wake`` on commit 8a3f916).
 
 Screen. The tester:
 

@@ -194,7 +194,8 @@ The screen as receive gain
 
 The signed-off macro was read once more for the screen's margins, with its edges turned into receive gain and
 a good part at ss_hot screened with mismatch. That reading also covered the plan for the low-gain step. The
-first four cases and the last two are covered now, and the low-gain cases wait for that step's circuit.
+first four cases and the last three are covered now, and the low-gain cases wait for that step's circuit.
+The last case was found later, in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +274,8 @@ first four cases and the last two are covered now, and the low-gain cases wait f
      - The record runs at ff_cold too, and the datasheet gives both figures with the cause of their
        difference.
      - ``make two-tone`` at tt and ff_cold
+   * - The DC block's value was not given, and the 10 us wait holds for 10 pF. With 47 pF a good part
+       fails at ss_cold.
+     - serious
+     - The datasheet and README give 10 pF.
+     - wake_chip with 47 pF, commit 284cc7e

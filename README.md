@@ -21,14 +21,14 @@ at each edge of the 12 to 16 dB window into one pass bit.
 ## Operation
 
 In receive mode pdn and test_en are low. For a screen the tester applies -27 dBm at rfin, sets test_en, waits,
-and pulses start. The wait must be at least 10 us after pdn falls, because the gate of M1 charges the board's DC
-block through the 43 kohm bias resistor and the bias loop starts from zero. done then rises on the 35th rising clock
-edge after start rises (340 to 350 ns at 100 MHz), with pass set when the gain lies inside the 12 to 16 dB window.
+and pulses start. The wait must be at least 10 us after pdn falls, because the gate of M1 charges the board's 10 pF
+DC block through the 43 kohm bias resistor and the bias loop starts from zero. done then rises on the 35th rising
+clock edge after start rises (340 to 350 ns at 100 MHz), with pass set when the gain lies inside the 12 to 16 dB window.
 The datasheet (doc/datasheet.rst) gives the sequences and every figure per corner.
 
 | Pin | Direction | Function |
 |---|---|---|
-| rfin, rfout | RF | input after the board's DC block and gate inductor; 50 ohm output from the tap |
+| rfin, rfout | RF | input after the board's DC block (10 pF, ESR 0.25 ohm) and gate inductor; 50 ohm output from the tap |
 | vdda, vssa | supply | 1.62 to 1.98 V; vssa is the RF ground |
 | vddd, vssd | supply | the sequencer's supply, same range |
 | pdn | in | 1 powers every block down and gates the sequencer's clock |
